@@ -1,0 +1,182 @@
+"""Eight-level ramp on the whole column with sar_ctrl in d_cosim. Run by signoff as a command bench."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "build" / "sar_ctrl_cosim.so"
+
+CLOCK = 20e-9
+ROW_CYCLES = 55
+ROW = ROW_CYCLES * CLOCK
+FIRST_ROW = 200e-9
+RESET_RELEASE = 100e-9
+TAPS = [0.40, 0.65, 0.90, 1.15, 1.40]
+VCM = 1.0
+LSB = (TAPS[4] - TAPS[0]) / 1024
+
+# row 0 is the flagged first row; rows 1..8 carry the levels, two near each inner tap boundary
+INPUT_CODES = [40.3, 253.6, 258.4, 509.7, 514.2, 765.5, 770.3, 990.6]
+RESET_LEVELS = [1.400, 1.415, 1.388, 1.420, 1.382, 1.405, 1.380, 1.410, 1.393]
+FIRST_SIGNAL = 0.90
+
+SIGNAL_CYCLE = 0
+RESET_CYCLE = 11
+VN_CYCLE = 13.5
+CODE_CYCLE = 53.5
+BRANCH_CYCLE = 30.5
+EDGE = 20e-9
+
+CONTROL = ("samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 tl3 tl2 tl1 tl0 "
+           "rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch")
+CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+
+
+def row_start(row):
+    return FIRST_ROW + row * ROW
+
+
+def levels():
+    """Reset and signal level of each row; the reset level of row k is sampled during row k-1."""
+    signals = [FIRST_SIGNAL] + [RESET_LEVELS[row] - code * LSB for row, code in enumerate(INPUT_CODES, 1)]
+    return RESET_LEVELS, signals
+
+
+def pga_source(resets, signals):
+    points = [(0.0, resets[0])]
+    rows = len(signals)
+    for row in range(rows):
+        start = row_start(row)
+        points += [(start + SIGNAL_CYCLE * CLOCK, points[-1][1]), (start + SIGNAL_CYCLE * CLOCK + EDGE, signals[row])]
+        following = resets[row + 1] if row + 1 < rows else resets[-1]
+        points += [(start + RESET_CYCLE * CLOCK, signals[row]), (start + RESET_CYCLE * CLOCK + EDGE, following)]
+    return " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
+
+
+def row_source(rows):
+    points = [(0.0, 0.0)]
+    for row in range(rows + 1):
+        start = row_start(row)
+        points += [(start - CLOCK / 2, 0.0), (start - CLOCK / 2 + 1e-9, "{vdd}"), (start + CLOCK / 2, "{vdd}"), (start + CLOCK / 2 + 1e-9, 0.0)]
+    return " ".join(f"{time:.4e} {value}" for time, value in points)
+
+
+def deck(header, netlist, rows, stop):
+    resets, signals = levels()
+    lines = [
+        "daubranch-sar ramp",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/cells/sar_column.spice"',
+        '.include "ctrl_io.spice"',
+        ".option reltol=1e-4 method=gear",
+        "",
+        "* supplies, avdd and the bias feed are the analog current",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {vdd}",
+        "vbias bias_feed 0 {vdd}",
+        "ibias bias_feed ibias 5u",
+        "rbias bias_feed ibias 10meg",
+        "",
+        "* ladder taps, 200 ohm each and no decoupling",
+        *[f"vtap{tap} tap{tap} 0 {volts}\nrtap{tap} tap{tap} vr{tap} 200" for tap, volts in enumerate(TAPS)],
+        f"vvcm vcm_feed 0 {VCM}\nrvcm vcm_feed vcm 500",
+        "",
+        "* pga output behind 2 kohm",
+        f"vpga pga 0 pwl({pga_source(resets, signals)})",
+        "rpga pga vin 2k",
+        "",
+        "* clock, row and reset through 50 ohm",
+        "vclk clk_feed 0 pulse(0 {vdd} 0 1n 1n 9n 20n)",
+        "rclk clk_feed clk 50",
+        f"vrow row_feed 0 pwl({row_source(rows)})",
+        "rrow row_feed row 50",
+        f"vrst rst_feed 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
+        "rrst rst_feed rst_n 50",
+        "",
+        f"xio clk row rst_n dout {CONTROL} {' '.join(CODE_BITS)} valid branch dvdd 0 sar_ctrl_io",
+        "xcol vin vr0 vr1 vr2 vr3 vr4 vcm ibias samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 "
+        "tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch dout avdd 0 sar_column",
+        "",
+    ]
+    for row in range(rows):
+        start = row_start(row)
+        lines.append(f".meas tran samp_fall{row} when v(samp)={{vdd/2}} fall={row + 1}")
+        lines.append(f".meas tran branch_r{row} find v(branch) at={start + BRANCH_CYCLE * CLOCK:.5e}")
+        lines.append(f".meas tran valid_r{row} find v(valid) at={start + CODE_CYCLE * CLOCK:.5e}")
+        lines.append(f".meas tran vn_r{row} find v(xcol.vn) at={start + VN_CYCLE * CLOCK:.5e}")
+        lines.append(f".meas tran vcm_r{row} find v(vcm) at={start + VN_CYCLE * CLOCK:.5e}")
+        lines += [f".meas tran {bit}_r{row} find v({bit}) at={start + CODE_CYCLE * CLOCK:.5e}" for bit in CODE_BITS]
+    lines.append(f".meas tran q_avdd integ i(vavdd) from={row_start(1):.5e} to={row_start(rows):.5e}")
+    lines.append(f".meas tran q_bias integ i(vbias) from={row_start(1):.5e} to={row_start(rows):.5e}")
+    lines += [
+        "",
+        ".save v(samp) v(branch) v(valid) v(xcol.vn) v(vcm) i(vavdd) i(vbias) " + " ".join(f"v({bit})" for bit in CODE_BITS),
+        f".tran 0.1n {stop:.5e}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def figures(log, rows, vdd):
+    names = [f"{kind}{row}" for row in range(rows) for kind in ("samp_fall", "branch_r", "valid_r", "vn_r", "vcm_r")]
+    names += [f"{bit}_r{row}" for row in range(rows) for bit in CODE_BITS] + ["q_avdd", "q_bias"]
+    found = measure.read_measures(log, names)
+    resets, signals = levels()
+    codes = [measure.code_from_bits([found[f"{bit}_r{row}"] for bit in CODE_BITS], vdd) for row in range(rows)]
+    valid = [measure.code_from_bits([found[f"valid_r{row}"]], vdd) for row in range(rows)]
+    branch = [measure.code_from_bits([found[f"branch_r{row}"]], vdd) for row in range(rows)]
+    window = row_start(rows) - row_start(1)
+    idd = measure.average_current_ua([-found["q_avdd"], -found["q_bias"]], 0.0, window)
+    rst, sig = resets[1:rows], signals[1:rows]
+    vn = [1e3 * (found[f"vn_r{row}"] - found[f"vcm_r{row}"]) for row in range(1, rows)]
+    held = [1e3 * (TAPS[4] - resets[row]) for row in range(1, rows)]
+    result = {
+        "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(rows)]),
+        "code_err_lsb": measure.code_error_lsb(codes[1:], rst, sig, LSB),
+        "fit_err_lsb": measure.fit_error_lsb(codes[1:], rst, sig, LSB),
+        "idd_ua": idd,
+        "first_row_flagged": 1 - valid[0],
+        "rows_flagged": rows - 1 - sum(valid[1:]),
+        "branch_swaps": sum(first != second for first, second in zip(branch, branch[1:])),
+        "vn_fit_mv": measure.line_residual(held, vn),
+    }
+    return codes, result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rows = len(RESET_LEVELS)
+    if not LIBRARY.exists():
+        sys.exit(f"ramp: {LIBRARY} is missing; run make rtl")
+    io = (ROOT / "benches" / "ctrl_io.spice").read_text()
+    (folder / "ctrl_io.spice").write_text(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), io))
+    link = folder / "sar_ctrl_cosim.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(LIBRARY)
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], rows, row_start(rows) + 20e-9)
+    (folder / "ramp.spice").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "ramp.spice"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "ramp.log").write_text(log)
+    trouble = re.findall(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted).*$", log)
+    if run.returncode != 0 or trouble:
+        sys.exit(f"ramp: ngspice failed ({run.returncode}): {trouble[:3]}")
+    codes, result = figures(log, rows, vdd)
+    resets, signals = levels()
+    for row in range(1, rows):
+        ideal = (resets[row] - signals[row]) / LSB
+        print(f"code_row{row} = {codes[row]}    ideal {ideal:.1f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print("ramp: schematic transient at corner " + os.environ.get("SIGNOFF_CORNER", "unknown"))
+
+
+if __name__ == "__main__":
+    main()
