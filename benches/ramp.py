@@ -74,6 +74,7 @@ def deck(header, netlist, rows, stop):
         f'.include "{netlist}"',
         f'.include "{ROOT}/cells/sar_column.spice"',
         '.include "ctrl_io.spice"',
+        '.model sar_ctrl_logic d_cosim simulation="./sar_ctrl_cosim.so" delay=0.2n',
         ".option reltol=1e-4 method=gear",
         "",
         "* supplies, avdd and the bias feed are the analog current",
