@@ -8,9 +8,29 @@ COSIM := $(BUILD)/sar_ctrl_cosim.so
 SHIM  := $(abspath $(BUILD)/shim)
 RTL   := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all rtl logic-test clean
+CONFIG := signoff/daubranch_sar.toml
+JOBS   ?= $(shell nproc)
 
-all: rtl
+.PHONY: all setup rtl ramp unit-test logic-test signoff test clean
+
+all: rtl ramp
+
+setup:
+	bash .ci/setup
+
+ramp: rtl
+	signoff sim $(CONFIG) ramp --corner tt -j 1
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+# only SIGNOFF PASS or SIGNOFF OPEN (every failure pending) lets the run through
+signoff: rtl
+	signoff run $(CONFIG) -j $(JOBS) | tee $(BUILD)/signoff.log
+	@echo "pending:"; cat signoff/pending
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+test: rtl unit-test logic-test signoff
 
 rtl: $(COSIM)
 

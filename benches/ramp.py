@@ -28,6 +28,7 @@ FIRST_SIGNAL = 0.90
 SIGNAL_CYCLE = 0
 RESET_CYCLE = 11
 VN_CYCLE = 13.5
+ZERO_CYCLE = 8.5
 CODE_CYCLE = 53.5
 BRANCH_CYCLE = 30.5
 EDGE = 20e-9
@@ -111,14 +112,14 @@ def deck(header, netlist, rows, stop):
         lines.append(f".meas tran branch_r{row} find v(branch) at={start + BRANCH_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran valid_r{row} find v(valid) at={start + CODE_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran vn_r{row} find v(xcol.vn) at={start + VN_CYCLE * CLOCK:.5e}")
-        lines.append(f".meas tran vcm_r{row} find v(vcm) at={start + VN_CYCLE * CLOCK:.5e}")
+        lines.append(f".meas tran vcm_r{row} find v(xcol.vn) at={start + ZERO_CYCLE * CLOCK:.5e}")
         lines += [f".meas tran {bit}_r{row} find v({bit}) at={start + CODE_CYCLE * CLOCK:.5e}" for bit in CODE_BITS]
     lines.append(f".meas tran q_avdd integ i(vavdd) from={row_start(1):.5e} to={row_start(rows):.5e}")
     lines.append(f".meas tran q_bias integ i(vbias) from={row_start(1):.5e} to={row_start(rows):.5e}")
     lines += [
         "",
-        ".save v(samp) v(branch) v(valid) v(xcol.vn) v(vcm) i(vavdd) i(vbias) " + " ".join(f"v({bit})" for bit in CODE_BITS),
-        f".tran 0.1n {stop:.5e}",
+        ".save v(samp) v(branch) v(valid) v(xcol.vn) i(vavdd) i(vbias) " + " ".join(f"v({bit})" for bit in CODE_BITS),
+        f".tran 2n {stop:.5e}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -135,7 +136,7 @@ def figures(log, rows, vdd):
     window = row_start(rows) - row_start(1)
     idd = measure.average_current_ua([-found["q_avdd"], -found["q_bias"]], 0.0, window)
     rst, sig = resets[1:rows], signals[1:rows]
-    vn = [1e3 * (found[f"vn_r{row}"] - found[f"vcm_r{row}"]) for row in range(1, rows)]
+    vn = [1e3 * (found[f"vn_r{row}"] - found[f"vcm_r{row}"]) for row in range(1, rows)]  # against vn under azi
     held = [1e3 * (TAPS[4] - resets[row]) for row in range(1, rows)]
     result = {
         "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(rows)]),
