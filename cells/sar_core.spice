@@ -7,5 +7,14 @@ xcomp vp vn vcm azi azs latch dout ibias avdd avss sar_comp
 xbra vn vin vr4 vcm rsa rsa_b rha rha_b rza rza_b rca rca_b avdd avss sar_rstbr
 xbrb vn vin vr4 vcm rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd avss sar_rstbr
 
+* rc copies on vp
+* vn carries the serving branch's rc switch, on and shorting vn to its top plate, and the idle
+* branch's rc switch, off. The same devices are placed on vp so that the bank's gain k tracks the
+* branch's gain kr over corners, which keeps the reset level out of the code.
+xmonn vp avdd vp avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ as the serving rc nfet
+xmonp vp avss vp avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ as the serving rc pfet
+xmoffn vp avss vcm avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as the idle rc nfet
+xmoffp vp avdd vcm avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the idle rc pfet
+
 cwvn vn avss 20f    $ estimated wire load, vn from both branch switches to the comparator
 .ends
