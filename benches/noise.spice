@@ -170,8 +170,9 @@ let cvn = imag(1/v(xcol.vn))/(2*pi*1e6)
 set cvn_value = "$&cvn"
 alter @iprobe_vn[acmag] = 0
 
-* idle branch b, top plate when rz opens with rs on, bottom plate when rs opens
+* idle branch b, top plate when rz opens with rs on, bottom plate when rs opens, the pga at its reset level
 alter vsamp dc = 0
+alter vpga dc = 1.385
 alter vrs_b dc = $vdd_value
 op
 alter @iprobe_top[acmag] = 1

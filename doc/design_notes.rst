@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each failure met while the first column was built, with its cause and its fix. All of them were
+seen in schematic simulation at the corner named.
+
+Reset branch switches at vcm
+----------------------------
+
+The first rz and rc switches were minimum standard-Vt transmission gates. In series they measured
+17 kohm at tt and 92 kohm at ss_cold between vn and vcm, because with its source at 1.0 V the nfet is
+off at 1.7 V and the standard pfet has little overdrive. The switches at vcm now use low-Vt devices
+(nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um). rz measures about 15 kohm at ss_cold, which settles
+the idle top plate within its 760 ns window. rc measures 1.9 kohm.
+
+Branch gain against bank gain
+-----------------------------
+
+The first noise deck printed a bank gain k of 0.947 and a branch gain kr of 0.925 at tt. The
+difference came from the rc switches on vn. The serving one is on and adds its channel and both
+junctions, and the idle one adds a junction. On the 8-level ramp (tt) the error showed as a 0.7 LSB
+step between the rows of branch A and branch B, because the reset levels of one branch lay above vr4
+and those of the other below it. Copies of both rc switches are now placed on vp inside sar_core. k
+and kr then read 0.9257 and 0.9252.
+
+Branch deck run time
+--------------------
+
+The branch deck first ran the logic through d_cosim and the drivers of sar_drv, with a 0.1 ns time
+step. One sample took more than 5 minutes against a budget of 30 s, and the row takes 90 samples. The
+deck now drives the rs, rh, rz, rc, azi and azs lines of sar_ctrl's schedule from pulse sources
+through kit buffers, one buffer for each gate of a pair, with no clock. A sample takes about 7 s.
+
+Ramp run time
+-------------
+
+The ramp first took 18 minutes at tt on one thread. The 0.5 ns print step of its .tran card also
+capped the internal step, so every cycle held at least 40 time points. With a 2 ns print step the
+breakpoints of the clock and control edges set the step instead.
+
+Comparator
+----------
+
+- dout repeated the previous decision for small inputs, because the NAND latch loaded the two
+  StrongARM outputs unequally depending on its stored state. Equal inverters now sit between the
+  StrongARM and the SR latch.
+- An NMOS-input StrongARM took 8.7 ns at ss_cold, where pre2's output sits at 0.63 V. The latch now
+  has a PMOS input pair and takes 1.1 ns.
+- At ss, 1.7 V, 85 C a full-scale trial pushed one storage node above avdd through the storage cap,
+  so the clamp pfet leaked and shifted the stored offset by 0.3 mV at the input. Back-to-back diode
+  clamps across pre1's outputs limit the swing.
+- pre1's auto-zero noise first read 222 uV at 85 C, because above the clamp's RC corner the storage
+  cap no longer loads pre1. A 102 fF MIM across pre1's outputs bounds the bandwidth, and the term now
+  reads about 108 uV.
+- The decision bench's offset calibration was off by 20 mV, because the injection on vn while the
+  branch plate floats is mostly undone once the plate is driven. The bench now drives the plate before
+  it measures the residue.
+
+Drivers and bank
+----------------
+
+- In ngspice 45 the results of .meas cards are not vectors in the control block. The settling bench
+  runs its measures as meas commands inside the control block, each preset to -1 and checked.
+- Without quit at the end of its control block, ngspice -b ran the analysis a second time.
+- The first sizes came from 1 um test devices. Wide low-Vt devices have about half the resistance per
+  um, so the tap and bit gates are larger than they need to be. They are kept for margin, and the
+  comments quote measured resistance.
+- The break-before-make figure reads 0.02 V at a 0.1 ns step but 0.16 V at 0.2 ns, so the settling
+  bench keeps 0.1 ns.
+
+Logic and cosimulation
+----------------------
+
+- Output bits above 31 came back wrong through d_cosim. ngspice's verilator_shim.cpp tests output
+  bits with a 32-bit shift, and the wrapper's output vector has 41 bits. make rtl copies the shim into
+  build/, changes the shifts to 64 bits and points vlnggen at the copy. The build fails if the change
+  does not apply.
+- Measures were printed twice, the second time as failed, because a tran command inside .control
+  makes ngspice evaluate the .meas cards again at exit. The decks use a .tran card.
+- A phantom row started at power-up. Verilator starts every register at zero and sees no falling
+  rst_n edge when rst_n starts low, and the first zero state was not idle. The reset state of
+  sar_ctrl is now all zeros, with th and tl stored with their vr2 bit inverted.
+- vlnggen took --top-module as an option of ngspice. It is left out, and Verilator finds the top.
+
+Planted fault
+-------------
+
+A storage cap of only one side drawn 1 um by 1 um raised the noise estimate at tt to 328 uV, under
+the 350 uV limit, so the noise row does not catch that slip alone. The planted fault has both
+storage caps drawn that way and reads 485 uV. The noise deck measures both storage nodes, so a
+single small cap shows in its terms.

@@ -1,0 +1,73 @@
+# daubranch-sar
+
+daubranch-sar is a 10-bit column-parallel SAR ADC for the column readout of a high-frame-rate
+global-shutter image sensor, in SKY130 at 1.8 V. It converts one pixel row in 1.1 us. Two coarse
+decisions pick a tap pair from a five-tap reference ladder, and eight fine decisions on a
+binary-weighted MIM bank follow. Two reset branches take turns. While one serves the conversion of
+the current pixel, the other samples the next pixel's reset level, so reset sampling costs no
+conversion time. Both branches share one comparator and one bank. The code is the reset level minus
+the signal level over a 1.0 V span.
+
+```
+  vr0..vr4 ──► sar_drv ──── b7..b0, bd ──────────┐
+                 ▲    └──── gate pairs ─┐        │
+                 │                      ▼        ▼
+  vin (PGA) ─────┼────────────────► sar_sample ─► sar_cdac ── vp ──┐
+                 │                                                 ▼
+                 │        ┌─────────────────── sar_core ─────────────────────┐
+  vin, vr4, vcm ─┼──────► │ sar_rstbr A ──┐                                   │
+                 │        │ sar_rstbr B ──┴── vn ──► sar_comp ──► dout ───────┼──► sar_ctrl
+                 │        └───────────────────────────────────────────────────┘
+                 └──────────────────────── control lines ◄────────────────────────┘
+```
+
+## Results
+
+Schematic simulation of the whole column (no layout is drawn yet), in the runs named below. The
+limits are the specification's.
+
+RESULTS_TABLE
+
+The model rows, the logic bench and the flow are not built yet, and stand in `signoff/pending`
+with the other open items.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| sar_sample | cells/sar_sample.spice | nine low-Vt transmission gates from vin to the bottom plates |
+| sar_cdac | cells/sar_cdac.spice | 128, 64, ..., 1 and one dummy unit of 8.4 fF cap_mim_m3_1, written by cells/gen_cdac.py |
+| sar_rstbr | cells/sar_rstbr.spice | 256 units and the rs, rh, rz and rc transmission gates |
+| sar_comp | cells/sar_comp.spice | azi switches, two diode-loaded preamplifiers with output offset storage, StrongARM and SR latch |
+| sar_drv | cells/sar_drv.spice | tap multiplexers, break-before-make reference gates, gate-pair drivers |
+| sar_core | cells/sar_core.spice | sar_comp, sar_rstbr A and B, and copies of the rc switches on vp |
+| sar_column | cells/sar_column.spice | the top level that benches include |
+| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation |
+
+The row schedule, the ports and the budgets are described in the architecture document. The first
+row after reset, and the first row after a pause of more than 8 spare cycles between rows, are
+flagged invalid, so each frame starts with a priming row whose code is discarded.
+
+## Running it
+
+The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Yosys)
+and the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+```
+make setup all     # installs the packages, builds sar_ctrl's cosimulation library, runs the ramp at tt
+make setup test    # unit tests, the logic test, then signoff run on signoff/daubranch_sar.toml
+```
+
+`.ci/run` runs the second command. `signoff/pending` lists each row not yet met and each part not
+yet built. The design review table is in `doc/design_review.rst`, and the failures met on the way
+are in `doc/design_notes.rst`.
+
+| Bench | File | What it runs |
+|---|---|---|
+| ramp | benches/ramp.py | the whole column with sar_ctrl in d_cosim, one flagged row and 8 levels on alternating branches |
+| branch | benches/branch.spice | sar_core, one reset level through A and through B with sar_ctrl's switch sequence |
+| noise | benches/noise.spice | the column's .noise in the comparing and auto-zero states plus kT/C of every sampled node, an estimate |
+| dac_settle | benches/dac_settle.spice | bank settling and break-before-make of sar_drv (by hand) |
+| comp_decision | benches/comp_decision.spice | comparator decisions after overload (by hand) |
+| logic_smoke | benches/logic_smoke.spice | sar_ctrl through d_cosim with a stand-in comparator (by hand) |
