@@ -112,21 +112,21 @@ def deck(header, netlist, rows, stop):
         lines.append(f".meas tran branch_r{row} find v(branch) at={start + BRANCH_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran valid_r{row} find v(valid) at={start + CODE_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran vn_r{row} find v(xcol.vn) at={start + VN_CYCLE * CLOCK:.5e}")
-        lines.append(f".meas tran vcm_r{row} find v(xcol.vn) at={start + ZERO_CYCLE * CLOCK:.5e}")
+        lines.append(f".meas tran vn_zero_r{row} find v(xcol.vn) at={start + ZERO_CYCLE * CLOCK:.5e}")
         lines += [f".meas tran {bit}_r{row} find v({bit}) at={start + CODE_CYCLE * CLOCK:.5e}" for bit in CODE_BITS]
     lines.append(f".meas tran q_avdd integ i(vavdd) from={row_start(1):.5e} to={row_start(rows):.5e}")
     lines.append(f".meas tran q_bias integ i(vbias) from={row_start(1):.5e} to={row_start(rows):.5e}")
     lines += [
         "",
         ".save v(samp) v(branch) v(valid) v(xcol.vn) i(vavdd) i(vbias) " + " ".join(f"v({bit})" for bit in CODE_BITS),
-        f".tran 2n {stop:.5e}",
+        f".tran 0.5n {stop:.5e}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
 def figures(log, rows, vdd):
-    names = [f"{kind}{row}" for row in range(rows) for kind in ("samp_fall", "branch_r", "valid_r", "vn_r", "vcm_r")]
+    names = [f"{kind}{row}" for row in range(rows) for kind in ("samp_fall", "branch_r", "valid_r", "vn_r", "vn_zero_r")]
     names += [f"{bit}_r{row}" for row in range(rows) for bit in CODE_BITS] + ["q_avdd", "q_bias"]
     found = measure.read_measures(log, names)
     resets, signals = levels()
@@ -136,7 +136,7 @@ def figures(log, rows, vdd):
     window = row_start(rows) - row_start(1)
     idd = measure.average_current_ua([-found["q_avdd"], -found["q_bias"]], 0.0, window)
     rst, sig = resets[1:rows], signals[1:rows]
-    vn = [1e3 * (found[f"vn_r{row}"] - found[f"vcm_r{row}"]) for row in range(1, rows)]  # against vn under azi
+    vn = [1e3 * (found[f"vn_r{row}"] - found[f"vn_zero_r{row}"]) for row in range(1, rows)]  # against vn under azi
     held = [1e3 * (TAPS[4] - resets[row]) for row in range(1, rows)]
     result = {
         "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(rows)]),

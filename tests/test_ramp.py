@@ -21,7 +21,7 @@ def fake_log(codes, valid=None, branch=None, period=ramp.ROW, drop=None):
         lines.append(f"branch_r{row} = {branch[row] * VDD:.4e} at= 1e-6")
         lines.append(f"valid_r{row} = {valid[row] * VDD:.4e} at= 1e-6")
         lines.append(f"vn_r{row} = {1.0 + 0.9 * (1.40 - ramp.RESET_LEVELS[row]):.6e} at= 1e-6")
-        lines.append(f"vcm_r{row} = 1.0 at= 1e-6")
+        lines.append(f"vn_zero_r{row} = 1.0 at= 1e-6")
         for bit, name in zip(range(9, -1, -1), ramp.CODE_BITS):
             lines.append(f"{name}_r{row} = {VDD * ((codes[row] >> bit) & 1):.4e} at= 1e-6")
     lines.append("q_avdd = -5.72e-10 from= 0 to= 1")
