@@ -138,7 +138,7 @@ alter vazs dc = $vdd_value
 op
 alter @vpga[acmag] = 1
 noise v(xcol.xcore.xcomp.o1p, xcol.xcore.xcomp.o1n) vpga dec 20 1e5 1e10
-let noise_az_uv = onoise_total/$a1_value*1e6
+let noise_az_uv = onoise_total/($k_value*$a1_value)*1e6
 set az_value = "$&noise_az_uv"
 alter @vpga[acmag] = 0
 
@@ -188,14 +188,14 @@ let cbot = imag(1/v(xcol.xcore.xbrb.bot))/(2*pi*1e6)
 set cbot_value = "$&cbot"
 alter @iprobe_bot[acmag] = 0
 
-* terms in uV at the input
+* terms in uV at the converter input, so every term at vp is divided by the bank gain k
 * A .noise of the latch means nothing, because its pair is off in reset and regenerating in
 * evaluation. sqrt(2 kT/Cx) on 10 fF inner nodes over an integration gain of 5 stands in.
 * vn's and the bottom plate's charges are sampled on small nodes but read on vn once rh drives the plate
 let noise_cmp_uv = $cmp_value
 let noise_az_uv = $az_value
-let noise_store_uv = sqrt($kt_value/$cstore_value + $kt_value/$cstoren_value)/$a1_value*1e6
-let noise_latch_uv = sqrt(2*$kt_value/10e-15)/5/$a12_value*1e6
+let noise_store_uv = sqrt($kt_value/$cstore_value + $kt_value/$cstoren_value)/($k_value*$a1_value)*1e6
+let noise_latch_uv = sqrt(2*$kt_value/10e-15)/5/($k_value*$a12_value)*1e6
 let noise_bank_uv = sqrt($kt_value/$cvp_value)/$k_value*1e6
 let noise_branch_uv = sqrt($kt_value/$ctop_value)*1e6
 let noise_vn_uv = sqrt($kt_value*$cvn_value)/$cvn_conv_value/$kr_value*1e6

@@ -20,6 +20,7 @@ TAPS = [0.40, 0.65, 0.90, 1.15, 1.40]
 VCM = 1.0
 LSB = (TAPS[4] - TAPS[0]) / 1024
 
+# vn is read in the last decision, where vp sits within a few LSB of it, so pre1 couples little back
 # row 0 is the flagged first row; rows 1..8 carry the levels, two near each inner tap boundary
 INPUT_CODES = [40.3, 253.6, 258.4, 509.7, 514.2, 765.5, 770.3, 990.6]
 RESET_LEVELS = [1.400, 1.415, 1.388, 1.420, 1.382, 1.405, 1.380, 1.410, 1.393]
@@ -27,7 +28,7 @@ FIRST_SIGNAL = 0.90
 
 SIGNAL_CYCLE = 0
 RESET_CYCLE = 11
-VN_CYCLE = 13.5
+VN_CYCLE = 49.5
 ZERO_CYCLE = 8.5
 CODE_CYCLE = 53.5
 BRANCH_CYCLE = 30.5

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was read for faults before any circuit was drawn, by working concrete cases through it by
-hand. A later reading of the plan and the specification added R9. Each finding is listed with the case
+hand. A later reading of the plan and the specification added R9. The plan as changed by the first
+circuit (the row schedule in cycles, the frame-gap rule, the rc copies on vp, the switch devices and
+the benches) was read again in the same way, using the schematic results of that circuit, and added
+R10 to R15. Each finding is listed with the case
 that fails, its severity, the fix and the test or run that covers it. A finding whose part is not
 built yet names the part, and the part stands in ``signoff/pending``.
 
@@ -79,3 +82,41 @@ built yet names the part, and the part stands in ``signoff/pending``.
        previous row's scheduled end, and each frame starts with a priming row whose code is
        discarded.
      - The logic test runs rows with and without a gap and checks valid on each.
+   * - R10
+     - The ramp takes 22 to 23 minutes of one thread at each corner (schematic, tt, ss_cold and
+       ff_hot), 2.3 times its 10 minute budget, and sets the critical path of CI.
+     - major
+     - Not fixed. The step is held at 0.5 ns, because a 2 ns step ran longer. The measured time is
+       given in the README. Splitting the ramp into parallel decks or trimming its transient is left
+       for the corner work.
+     - The ramp's own run time, printed by signoff.
+   * - R11
+     - The noise deck referred pre1's auto-zero noise, the storage-cap kT/C and the latch term to vp
+       rather than to the converter input, reading about 4 % low.
+     - minor
+     - Those three terms are divided by the bank gain k as well.
+     - The noise deck.
+   * - R12
+     - The ramp read vn at cycle 13.5, during the first coarse trial, where vp sits up to 0.46 V away
+       and pre1 couples about 1.5 mV back onto vn, so ``vn_fit_mv`` showed coupling and not branch gain.
+     - minor
+     - vn is read at cycle 49.5, in the last decision, where vp is within a few LSB of vn.
+     - The ramp's ``vn_fit_mv``.
+   * - R13
+     - A frame whose first row follows the previous frame within 8 spare cycles is not flagged.
+     - none
+     - No fault: without a pause the PGA presents the first reset level during the previous row, as
+       in any row, so the sample is not stale. The README states when a priming row is needed.
+     - The logic test's row spacings of 56 and 63 cycles, which stay valid.
+   * - R14
+     - sar_ctrl cannot run the 0.9 us schedule, because its latch comes only from a rising edge.
+     - minor (stretch)
+     - Not built, with R7.
+     - The stretch row period stays unmet.
+   * - R15
+     - The code error at ff_hot is 6.3 LSB against the 6 LSB budget (limit 16 LSB), and the spread
+       over corners is 5.8 LSB. The nfet dummies of the azi switches are gated one inverter earlier
+       than the main nfets, so their charge cancellation is incomplete.
+     - minor
+     - Not fixed in the first circuit. The gating of the dummies is for the corner work.
+     - The ramp's ``code_err_lsb`` at ff_hot.

@@ -46,7 +46,8 @@ with the other open items.
 
 The row schedule, the ports and the budgets are described in the architecture document. The first
 row after reset, and the first row after a pause of more than 8 spare cycles between rows, are
-flagged invalid, so each frame starts with a priming row whose code is discarded.
+flagged invalid, because the idle branch then holds no reset level or a stale one. A frame that
+starts after a pause therefore begins with a priming row whose code is discarded.
 
 ## Running it
 
