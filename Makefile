@@ -28,7 +28,7 @@ unit-test:
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS) | tee $(BUILD)/signoff.log
 	@echo "pending:"; cat signoff/pending
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: rtl unit-test logic-test signoff
 

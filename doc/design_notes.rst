@@ -34,9 +34,19 @@ through kit buffers, one buffer for each gate of a pair, with no clock. A sample
 Ramp run time
 -------------
 
-The ramp first took 18 minutes at tt on one thread. The 0.5 ns print step of its .tran card also
-capped the internal step, so every cycle held at least 40 time points. With a 2 ns print step the
-breakpoints of the clock and control edges set the step instead.
+The ramp took 18 minutes at tt on one thread with a 0.5 ns step, against a budget of 10 minutes.
+The step caps the internal step, so every cycle held at least 40 time points, and the 613 MOSFETs
+(a third of them in the kit buffers) cost about 3.5 ms a Newton iteration. A 2 ns step gave fewer
+points in a short test but ran longer than 20 minutes over the whole ramp, because steps were
+rejected at the control edges, so the ramp keeps 0.5 ns. With three corners running at once a ramp
+takes 22 to 23 minutes. The budget stays missed (R10 in the review table).
+
+CI verdict check
+----------------
+
+The first CI run ended in SIGNOFF OPEN but make failed, because the check expected the verdict alone
+on the last line, and signoff follows it with the configuration's name and a summary. The check now
+accepts text after the verdict.
 
 Comparator
 ----------

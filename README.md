@@ -23,10 +23,30 @@ the signal level over a 1.0 V span.
 
 ## Results
 
-Schematic simulation of the whole column (no layout is drawn yet), in the runs named below. The
-limits are the specification's.
+Schematic simulation of the whole column, since no layout is drawn yet. The limits are the
+specification's.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner | Source |
+|---|---|---|---|---|---|---|
+| Code error on the 8-level ramp (function_tt, function) | 16 LSB | 2.8 LSB | 0.5 LSB | 6.3 LSB | 9.7 LSB | schematic |
+| Row period (row_period) | 1.2 us | 1.1 us | 1.1 us | 1.1 us | 0.1 us | schematic |
+| Row period, stretch (row_period_stretch) | 0.9 us | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us | schematic |
+| Fit error on 8 levels, alternating branches (ramp_fit) | 1.5 LSB | 0.25 LSB | 0.52 LSB | 0.62 LSB | 0.88 LSB | schematic |
+| Analog supply current (idd) | 120 uA | 52.0 uA | | | 68 uA | schematic |
+| Branch A minus B, mean +- 3 sigma of 30 samples (branch_diff) | +-2 mV | -0.072 to 0.068 mV | -0.040 to 0.037 mV | -0.092 to 0.092 mV | 1.91 mV | schematic |
+| Input-referred noise at 85 C, estimate (noise) | 350 uV | 190 uV | 182 uV | 202 uV | 148 uV | schematic, estimate |
+| Input-referred noise at 85 C, stretch (noise_stretch) | 250 uV | 190 uV | 182 uV | 202 uV | 48 uV | schematic, estimate |
+| Model against transistor codes (model_agree) | 1 LSB | | | | not built | model |
+| Model DNL, INL and missing codes at ss_cold | 0.8, 1.5 LSB, 0 | | | | not built | model |
+| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns | | | | not built | |
+
+Every figure comes from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
+`.ci/run` in a fresh clone of main on 2026-12-21, on the schematic netlists with estimated wire loads.
+The noise is an estimate from .noise in the comparing and auto-zero states plus kT/C, not a transient
+noise run. The ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4, 509.7, 514.2,
+765.5, 770.3 and 990.6) to 43, 256, 261, 512, 517, 768, 773 and 993, with the first row flagged and
+the branches swapping on every row. The ramp takes 22 to 23 minutes of one thread at each corner,
+against a budget of 10 minutes.
 
 The model rows, the logic bench and the flow are not built yet, and stand in `signoff/pending`
 with the other open items.
