@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,6 @@ TAPS = [0.40, 0.65, 0.90, 1.15, 1.40]
 VCM = 1.0
 LSB = (TAPS[4] - TAPS[0]) / 1024
 
-# vn is read in the last decision, where vp sits within a few LSB of it, so pre1 couples little back
 # row 0 is the flagged first row; rows 1..8 carry the levels, two near each inner tap boundary
 INPUT_CODES = [40.3, 253.6, 258.4, 509.7, 514.2, 765.5, 770.3, 990.6]
 RESET_LEVELS = [1.400, 1.415, 1.388, 1.420, 1.382, 1.405, 1.380, 1.410, 1.393]
@@ -28,6 +28,7 @@ FIRST_SIGNAL = 0.90
 
 SIGNAL_CYCLE = 0
 RESET_CYCLE = 11
+# vn is read in the last decision, where vp sits within a few LSB of it, so pre1 couples little back
 VN_CYCLE = 49.5
 ZERO_CYCLE = 8.5
 CODE_CYCLE = 53.5
@@ -158,8 +159,7 @@ def main():
     rows = len(RESET_LEVELS)
     if not LIBRARY.exists():
         sys.exit(f"ramp: {LIBRARY} is missing; run make rtl")
-    io = (ROOT / "benches" / "ctrl_io.spice").read_text()
-    (folder / "ctrl_io.spice").write_text(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), io))
+    shutil.copy(ROOT / "benches" / "ctrl_io.spice", folder / "ctrl_io.spice")
     link = folder / "sar_ctrl_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(LIBRARY)

@@ -76,8 +76,8 @@ and the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a 
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-make setup all     # installs the packages, builds sar_ctrl's cosimulation library, runs the ramp at tt
-make setup test    # unit tests, the logic test, then signoff run on signoff/daubranch_sar.toml
+bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimulation library, runs the ramp at tt
+bash .ci/setup && make test    # unit tests, the logic test, then signoff run on signoff/daubranch_sar.toml
 ```
 
 `.ci/run` runs the second command. `signoff/pending` lists each row not yet met and each part not
