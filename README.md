@@ -64,7 +64,8 @@ with the other open items.
 | sar_column | cells/sar_column.spice | the top level that benches include |
 | sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation |
 
-The row schedule, the ports and the budgets are described in the architecture document. The first
+The row schedule, the ports and the budgets follow daubranch-sar architecture, sections Blocks and
+ports, One row and Budgets, with the changes listed as R9 to R15 in the design review table. The first
 row after reset, and the first row after a pause of more than 8 spare cycles between rows, are
 flagged invalid, because the idle branch then holds no reset level or a stale one. A frame that
 starts after a pause therefore begins with a priming row whose code is discarded.
@@ -89,6 +90,8 @@ are in `doc/design_notes.rst`.
 | ramp | benches/ramp.py | the whole column with sar_ctrl in d_cosim, one flagged row and 8 levels on alternating branches |
 | branch | benches/branch.spice | sar_core, one reset level through A and through B with sar_ctrl's switch sequence |
 | noise | benches/noise.spice | the column's .noise in the comparing and auto-zero states plus kT/C of every sampled node, an estimate |
-| dac_settle | benches/dac_settle.spice | bank settling and break-before-make of sar_drv (by hand) |
-| comp_decision | benches/comp_decision.spice | comparator decisions after overload (by hand) |
-| logic_smoke | benches/logic_smoke.spice | sar_ctrl through d_cosim with a stand-in comparator (by hand) |
+| dac_settle | benches/dac_settle.spice | bank settling and break-before-make of sar_drv, at tt |
+| comp_decision | benches/comp_decision.spice | comparator decisions after overload, at tt |
+| logic_smoke | benches/logic_smoke.spice | sar_ctrl through d_cosim with a stand-in comparator, at tt |
+
+The last three are block benches outside sign-off, run by hand in benches/ with `ngspice -b`.
