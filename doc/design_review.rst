@@ -25,8 +25,9 @@ built yet names the part, and the part stands in ``signoff/pending``.
      - serious
      - sar_ctrl releases azs, then azi, then samp, one clock edge apart (cycles 8, 9 and 10).
      - The logic test checks the order and the spacing on every row. The ramp at tt holds
-       ``code_err_lsb`` and prints ``vn_fit_mv``, the spread of vn about a straight line in the
-       reset level, which a stored residue would raise. The noise deck takes kT/C on vn at the
+       ``code_err_lsb`` (2.8 LSB) and prints ``vn_fit_mv``, the spread of vn about a straight line in
+       the reset level, which a stored residue would raise (0.006 mV at tt, schematic, in the run
+       named in the README). The noise deck takes kT/C on vn at the
        capacitance it has when azi opens and refers the charge to the capacitance it has once rh
        drives the plate.
    * - R2
