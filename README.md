@@ -81,7 +81,8 @@ bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimu
 bash .ci/setup && make test    # unit tests, the logic test, then signoff run on signoff/daubranch_sar.toml
 ```
 
-`.ci/run` runs the second command. `signoff/pending` lists each row not yet met and each part not
+`.ci/run` runs the second command. It took 24.5 minutes on 8 cores in the run named above, most
+of it the three ramps. `signoff/pending` lists each row not yet met and each part not
 yet built. The design review table is in `doc/design_review.rst`, and the failures met on the way
 are in `doc/design_notes.rst`.
 
