@@ -10,9 +10,9 @@ module sar_ctrl #(
     parameter int IDLE_ON         = 13,
     parameter int IDLE_RZ_OFF     = 51,
     parameter int IDLE_RS_OFF     = 52,
-    // The idle branch's reset sample goes stale in the pause between frames. A row that starts
-    // more than FRAME_GAP cycles after the previous row's scheduled end is flagged invalid, so
-    // every frame must start with a priming row whose code is discarded.
+    // The idle branch's reset sample goes stale in a pause between frames. A row that starts
+    // more than FRAME_GAP cycles after the previous row's scheduled end is flagged invalid, so a
+    // frame that starts after a pause begins with a priming row whose code is discarded.
     parameter int FRAME_GAP       = 8
 ) (
     input  logic       clk,

@@ -22,7 +22,7 @@ def figure(text, name):
 
 def simulate(bench):
     binary = BUILD / (bench + ".vvp")
-    code, text = run(["iverilog", "-g2012", "-o", str(binary), str(RTL), str(HERE / (bench + ".sv"))])
+    code, text = run(["iverilog", "-g2012", "-I", str(HERE), "-o", str(binary), str(RTL), str(HERE / (bench + ".sv"))])
     if code == 0:
         code, text = run(["vvp", "-n", str(binary)])
     for line in text.splitlines():

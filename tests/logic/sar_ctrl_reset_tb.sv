@@ -3,14 +3,7 @@
 module sar_ctrl_reset_tb;
 
     logic       clk = 1'b0, rst_n = 1'b1, row = 1'b0, cmp = 1'b0;
-    logic [9:0] code;
-    logic       valid, branch, samp, conv;
-    logic [7:0] dl;
-    logic [3:0] th, tl;
-    logic       rs_a, rh_a, rz_a, rc_a, rs_b, rh_b, rz_b, rc_b;
-    logic       azi, azs, latch;
-
-    sar_ctrl dut (.*);
+    `include "sar_ctrl_dut.svh"
 
     int unknowns = 0;
 
