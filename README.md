@@ -41,7 +41,7 @@ specification's.
 | Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns | | | | not built | |
 
 Every figure comes from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
-`.ci/run` in a fresh clone of main on 2026-12-21, on the schematic netlists with estimated wire loads.
+`.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21, on the schematic netlists with estimated wire loads.
 The noise is an estimate from .noise in the comparing and auto-zero states plus kT/C, not a transient
 noise run. The ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4, 509.7, 514.2,
 765.5, 770.3 and 990.6) to 43, 256, 261, 512, 517, 768, 773 and 993, with the first row flagged and
@@ -81,7 +81,7 @@ bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimu
 bash .ci/setup && make test    # unit tests, the logic test, then signoff run on signoff/daubranch_sar.toml
 ```
 
-`.ci/run` runs the second command. It took 24.5 minutes on 8 cores in the run named above, most
+`.ci/run` runs the second command. It took 20 minutes on 8 cores in the run named above, most
 of it the three ramps. `signoff/pending` lists each row not yet met and each part not
 yet built. The design review table is in `doc/design_review.rst`, and the failures met on the way
 are in `doc/design_notes.rst`.
