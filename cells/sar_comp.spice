@@ -5,6 +5,8 @@ xazi1n azi_b azi avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xazi1p azi_b azi avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ rise matched to the nfet fall
 xazi2n azi_t azi_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ same drive as azi_b, so both switch gates move together
 xazi2p azi_t azi_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ rise matched to the nfet fall
+xazi3n azi_d azi_t avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ one stage after azi_t, so the nfet dummies close after the main nfets open
+xazi3p azi_d azi_t avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ rise matched to the nfet fall
 xazs1n azs_b azs avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ light load, two small clamps
 xazs1p azs_b azs avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ rise matched to the nfet fall
 xazs2n azs_t azs_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, two small clamps
@@ -19,13 +21,14 @@ xlat3p clk_b latch_t avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * input auto-zero switches
 * The pfet carries the switch at ss_cold, where the nfet with its source at vcm is off. Half-size
 * dummies clocked in antiphase cancel the channel charge, because vn holds only about 0.15 pF.
+* Each dummy is gated one stage after its main device, so it takes up charge only once the node floats.
 xaipn vp azi_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same gate area as the pfet, balances its charge at tt
 xaipp vp azi_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ ron 1.4 kohm at vcm, ss_cold
-xaipdn vp azi_b vp avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ just under half, trims the residual step at tt
+xaipdn vp azi_d vp avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ just under half, trims the residual step at tt
 xaipdp vp azi_t vp avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ half of the pfet switch
 xainn vn azi_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same as the vp switch
 xainp vn azi_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same as the vp switch
-xaindn vn azi_b vn avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ same as the vp dummy
+xaindn vn azi_d vn avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ same as the vp dummy
 xaindp vn azi_t vn avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ same as the vp dummy
 
 * bias mirror
@@ -50,8 +53,6 @@ xl1b o1p o1p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xdca o1p o1p o1n avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ swing clamp, off below 0.4 V difference
 xdcb o1n o1n o1p avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ swing clamp, the other direction
 xcbw1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 102 fF across the outputs, bounds the noise bandwidth while the clamps are on
-cw1p o1p avss 5f $ estimated wire load
-cw1n o1n avss 5f $ estimated wire load
 
 * offset storage
 xcsp i2p o1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 206 fF, stored kT/C under 50 uV at the input
@@ -60,8 +61,6 @@ xkpn i2p azs_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 xkpp i2p azs_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 kohm at ss_cold, settles 0.2 pF well inside 160 ns
 xknn i2n azs_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the other clamp
 xknp i2n azs_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the other clamp
-cw2p i2p avss 3f $ estimated wire load
-cw2n i2n avss 3f $ estimated wire load
 
 * pre2
 xp2a o2n i2p tail2 avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half of pre1 at half the current
@@ -69,8 +68,6 @@ xp2b o2p i2n tail2 avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd
 xl2a o2n o2n avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same overdrive as pre1 loads at half the current
 xl2b o2p o2p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the other load
 xcbw o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 53 fF across the outputs, pre2 pole near 40 MHz
-cw3p o2p avss 5f $ estimated wire load
-cw3n o2n avss 5f $ estimated wire load
 
 * strongarm latch
 * The latch has PMOS inputs, because pre2 sits near 0.63 V at ss_cold, where an NMOS pair is nearly off.
@@ -85,8 +82,6 @@ xsra outa clk_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xsrb outb clk_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ reset
 xsrc da clk_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ reset of the inner node, clears memory
 xsrd db clk_b avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ reset of the inner node
-cw4a outa avss 2f $ estimated wire load
-cw4b outb avss 2f $ estimated wire load
 
 * latch output buffers
 * Equal inverters isolate the latch from the set-reset pair, whose input load depends on the
@@ -112,6 +107,5 @@ xbpc qb azi_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * output driver
 xdon dout qb avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the logic input and routing
 xdop dout qb avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ rise matched to the nfet fall
-cw5 dout avss 10f $ estimated wire load to the logic
 
 .ends

@@ -16,5 +16,4 @@ xmonp vp avss vp avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=
 xmoffn vp avss vcm avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as the idle rc nfet
 xmoffp vp avdd vcm avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the idle rc pfet
 
-cwvn vn avss 20f    $ estimated wire load, vn from both branch switches to the comparator
 .ends

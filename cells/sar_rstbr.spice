@@ -16,9 +16,6 @@ xrzp top rz_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 xrcn top rc vn avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ in series with the comparator input, so kept near 1 kohm
 xrcp top rc_b vn avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1.9 kohm at ss_cold, its noise stays below the preamp band
 
-* estimated wire loads
-cwtop top avss 40f    $ estimated wire load, top-plate straps, as on the bank
-cwbot bot avss 130f    $ estimated wire load, 256 met3 bottom plates to substrate, 0.5 fF a unit
 
 * 256 units
 xu0 top bot sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
