@@ -64,6 +64,15 @@ def code_error_lsb(codes, resets, signals, lsb):
     return float(np.max(np.abs(codes - ideal)))
 
 
+def code_offset_lsb(codes, resets, signals, lsb):
+    """Mean of code - (reset - signal)/LSB, the ideal clipped to the code range."""
+    codes = _series(codes, "codes")
+    ideal = ideal_codes(resets, signals, lsb)
+    if len(ideal) != len(codes):
+        raise MeasureError(f"{len(codes)} codes for {len(ideal)} levels")
+    return float(np.mean(codes - ideal))
+
+
 def fit_error_lsb(codes, resets, signals, lsb):
     """Largest |code - line| for the least-squares line of code against the input."""
     codes = _series(codes, "codes")

@@ -1,6 +1,5 @@
 daubranch-sar input-referred noise estimate, from .noise and kT/C
 
-.include ../cells/sar_column.spice
 .include ../cells/sar_core.spice
 .include ../cells/sar_comp.spice
 .include ../cells/sar_rstbr.spice
@@ -62,27 +61,34 @@ vazs azs 0 0
 vlatch latch 0 0
 
 * Floating nodes are held near vcm for the operating point only. 1 Gohm adds no noise above 100 kHz.
-rholdp xcol.vp vcm 1g
-rholdn xcol.vn vcm 1g
-rholds xcol.xcore.xcomp.i2p vcm 1g
-rholdt xcol.xcore.xcomp.i2n vcm 1g
-rholdu xcol.xcore.xbrb.top vcm 1g
-rholdw xcol.xcore.xbrb.bot vin 1g
-rholdx xcol.xcore.xbra.bot vr4 1g
+rholdp vp vcm 1g
+rholdn vn vcm 1g
+rholds xcore.xcomp.i2p vcm 1g
+rholdt xcore.xcomp.i2n vcm 1g
+rholdu xcore.xbrb.top vcm 1g
+rholdw xcore.xbrb.bot vin 1g
+rholdx xcore.xbra.bot vr4 1g
 
 * current probes for the capacitance of each sampled node
-iprobe_vp 0 xcol.vp dc 0 ac 0
-iprobe_vn 0 xcol.vn dc 0 ac 0
-iprobe_top 0 xcol.xcore.xbrb.top dc 0 ac 0
-iprobe_bot 0 xcol.xcore.xbrb.bot dc 0 ac 0
-iprobe_store 0 xcol.xcore.xcomp.i2p dc 0 ac 0
-iprobe_storen 0 xcol.xcore.xcomp.i2n dc 0 ac 0
+iprobe_vp 0 vp dc 0 ac 0
+iprobe_vn 0 vn dc 0 ac 0
+iprobe_top 0 xcore.xbrb.top dc 0 ac 0
+iprobe_bot 0 xcore.xbrb.bot dc 0 ac 0
+iprobe_store 0 xcore.xcomp.i2p dc 0 ac 0
+iprobe_storen 0 xcore.xcomp.i2n dc 0 ac 0
 
 * deck temperature
 btemp tsense 0 v = temper
 
-xcol vin vr0 vr1 vr2 vr3 vr4 vcm ibias samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
-+ th3 th2 th1 th0 tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch dout avdd 0 sar_column
+* column blocks, placed here rather than through sar_column so that probes inside the drawn core resolve
+xdrv vr0 vr1 vr2 vr3 vr4 b7 b6 b5 b4 b3 b2 b1 b0 bd samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
++ th3 th2 th1 th0 tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b sg sg_b
++ rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd 0 sar_drv
+xsample vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b avdd 0 sar_sample
+xbank vp b7 b6 b5 b4 b3 b2 b1 b0 bd 0 sar_cdac
+xcore vp vn vin vr4 vcm azi azs latch dout ibias rsa rsa_b rha rha_b rza rza_b rca rca_b
++ rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd 0 sar_core
+cwvp vp 0 20f    $ estimated wire load, vp from the bank to the comparator, as in sar_column
 
 .control
 set num_threads=1
@@ -102,29 +108,29 @@ op
 * bank and branch gains, and the comparator's, at 1 MHz where the storage caps pass
 alter @vtap2[acmag] = 1
 ac lin 1 1e6 1e6
-let k = mag(v(xcol.vp))
-let a12 = mag(v(xcol.xcore.xcomp.o2p) - v(xcol.xcore.xcomp.o2n))/k
-let a1 = mag(v(xcol.xcore.xcomp.o1p) - v(xcol.xcore.xcomp.o1n))/k
+let k = mag(v(vp))
+let a12 = mag(v(xcore.xcomp.o2p) - v(xcore.xcomp.o2n))/k
+let a1 = mag(v(xcore.xcomp.o1p) - v(xcore.xcomp.o1n))/k
 set k_value = "$&k"
 set a1_value = "$&a1"
 set a12_value = "$&a12"
 alter @vtap2[acmag] = 0
 alter @vtap4[acmag] = 1
 ac lin 1 1e6 1e6
-let kr = mag(v(xcol.vn))
+let kr = mag(v(vn))
 set kr_value = "$&kr"
 alter @vtap4[acmag] = 0
 
 * vn once rh drives the plate
 alter @iprobe_vn[acmag] = 1
 ac lin 1 1e6 1e6
-let cvn_conv = imag(1/v(xcol.vn))/(2*pi*1e6)
+let cvn_conv = imag(1/v(vn))/(2*pi*1e6)
 set cvn_conv_value = "$&cvn_conv"
 alter @iprobe_vn[acmag] = 0
 
 * comparator, bank and branch in the comparing state; auto-zero removes noise below 100 kHz
 alter @vtap2[acmag] = 1
-noise v(xcol.xcore.xcomp.o2p, xcol.xcore.xcomp.o2n) vtap2 dec 20 1e5 1e10
+noise v(xcore.xcomp.o2p, xcore.xcomp.o2n) vtap2 dec 20 1e5 1e10
 let noise_cmp_uv = onoise_total/($k_value*$a12_value)*1e6
 set cmp_value = "$&noise_cmp_uv"
 alter @vtap2[acmag] = 0
@@ -137,7 +143,7 @@ alter vazi dc = $vdd_value
 alter vazs dc = $vdd_value
 op
 alter @vpga[acmag] = 1
-noise v(xcol.xcore.xcomp.o1p, xcol.xcore.xcomp.o1n) vpga dec 20 1e5 1e10
+noise v(xcore.xcomp.o1p, xcore.xcomp.o1n) vpga dec 20 1e5 1e10
 let noise_az_uv = onoise_total/($k_value*$a1_value)*1e6
 set az_value = "$&noise_az_uv"
 alter @vpga[acmag] = 0
@@ -147,12 +153,12 @@ alter vazs dc = 0
 op
 alter @iprobe_store[acmag] = 1
 ac lin 1 1e6 1e6
-let cstore = imag(1/v(xcol.xcore.xcomp.i2p))/(2*pi*1e6)
+let cstore = imag(1/v(xcore.xcomp.i2p))/(2*pi*1e6)
 set cstore_value = "$&cstore"
 alter @iprobe_store[acmag] = 0
 alter @iprobe_storen[acmag] = 1
 ac lin 1 1e6 1e6
-let cstoren = imag(1/v(xcol.xcore.xcomp.i2n))/(2*pi*1e6)
+let cstoren = imag(1/v(xcore.xcomp.i2n))/(2*pi*1e6)
 set cstoren_value = "$&cstoren"
 alter @iprobe_storen[acmag] = 0
 
@@ -161,12 +167,12 @@ alter vazi dc = 0
 op
 alter @iprobe_vp[acmag] = 1
 ac lin 1 1e6 1e6
-let cvp = imag(1/v(xcol.vp))/(2*pi*1e6)
+let cvp = imag(1/v(vp))/(2*pi*1e6)
 set cvp_value = "$&cvp"
 alter @iprobe_vp[acmag] = 0
 alter @iprobe_vn[acmag] = 1
 ac lin 1 1e6 1e6
-let cvn = imag(1/v(xcol.vn))/(2*pi*1e6)
+let cvn = imag(1/v(vn))/(2*pi*1e6)
 set cvn_value = "$&cvn"
 alter @iprobe_vn[acmag] = 0
 
@@ -177,14 +183,14 @@ alter vrs_b dc = $vdd_value
 op
 alter @iprobe_top[acmag] = 1
 ac lin 1 1e6 1e6
-let ctop = imag(1/v(xcol.xcore.xbrb.top))/(2*pi*1e6)
+let ctop = imag(1/v(xcore.xbrb.top))/(2*pi*1e6)
 set ctop_value = "$&ctop"
 alter @iprobe_top[acmag] = 0
 alter vrs_b dc = 0
 op
 alter @iprobe_bot[acmag] = 1
 ac lin 1 1e6 1e6
-let cbot = imag(1/v(xcol.xcore.xbrb.bot))/(2*pi*1e6)
+let cbot = imag(1/v(xcore.xbrb.bot))/(2*pi*1e6)
 set cbot_value = "$&cbot"
 alter @iprobe_bot[acmag] = 0
 
@@ -213,7 +219,8 @@ let c_top_ff = $ctop_value*1e15
 let c_bottom_ff = $cbot_value*1e15
 let c_store_ff = $cstore_value*1e15
 let c_storen_ff = $cstoren_value*1e15
-print bank_gain branch_gain pre1_gain pre12_gain
+let gain_mismatch_pct = 100*(branch_gain/bank_gain - 1)
+print bank_gain branch_gain gain_mismatch_pct pre1_gain pre12_gain
 print c_vp_ff c_vn_sample_ff c_vn_convert_ff c_top_ff c_bottom_ff c_store_ff c_storen_ff
 print noise_cmp_uv noise_az_uv noise_store_uv noise_latch_uv
 print noise_bank_uv noise_branch_uv noise_vn_uv noise_bottom_uv

@@ -143,6 +143,7 @@ def figures(log, rows, vdd):
     result = {
         "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(rows)]),
         "code_err_lsb": measure.code_error_lsb(codes[1:], rst, sig, LSB),
+        "code_offset_lsb": measure.code_offset_lsb(codes[1:], rst, sig, LSB),
         "fit_err_lsb": measure.fit_error_lsb(codes[1:], rst, sig, LSB),
         "idd_ua": idd,
         "first_row_flagged": 1 - valid[0],

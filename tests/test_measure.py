@@ -117,3 +117,20 @@ def test_line_residual_known_answer():
     assert measure.line_residual([-20.0, 0.0, 20.0], [-18.0, 0.3, 18.0]) == pytest.approx(0.2, abs=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.line_residual([1.0, 1.0, 1.0], [0.0, 1.0, 2.0])
+
+
+def test_code_offset_known_answer_and_sign():
+    resets, signals = [1.4, 1.4, 1.4], [1.3, 1.0, 0.6]
+    ideal = [(r - s) / LSB for r, s in zip(resets, signals)]
+    above = [value + 3 for value in ideal]
+    below = [value - 1.5 for value in ideal]
+    assert measure.code_offset_lsb(above, resets, signals, LSB) == pytest.approx(3)
+    assert measure.code_offset_lsb(below, resets, signals, LSB) == pytest.approx(-1.5)
+    assert measure.code_offset_lsb(above, resets, signals, 2 * LSB) == pytest.approx(3 + sum(ideal) / 6)
+
+
+def test_code_offset_refuses_missing_or_garbled_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.code_offset_lsb([10, 20], [1.4, 1.4, 1.4], [1.3, 1.0, 0.6], LSB)
+    with pytest.raises(measure.MeasureError):
+        measure.code_offset_lsb([10, float("nan"), 30], [1.4, 1.4, 1.4], [1.3, 1.0, 0.6], LSB)

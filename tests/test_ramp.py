@@ -63,6 +63,9 @@ def test_figures_catch_an_offset_and_a_swapped_bit():
     codes = ideal_codes()
     shifted = [code + 5 for code in codes]
     assert ramp.figures(fake_log(shifted), len(codes), VDD)[1]["code_err_lsb"] == pytest.approx(5, abs=0.5)
+    assert ramp.figures(fake_log(shifted), len(codes), VDD)[1]["code_offset_lsb"] == pytest.approx(5, abs=0.5)
+    lowered = [code - 3 for code in codes]
+    assert ramp.figures(fake_log(lowered), len(codes), VDD)[1]["code_offset_lsb"] == pytest.approx(-3, abs=0.5)
     swapped = [int(f"{code:010b}"[::-1], 2) for code in codes]
     assert ramp.figures(fake_log(swapped), len(codes), VDD)[1]["code_err_lsb"] > 100
 
