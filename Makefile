@@ -9,28 +9,40 @@ SHIM  := $(abspath $(BUILD)/shim)
 RTL   := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 CONFIG := signoff/daubranch_sar.toml
+CORE   := signoff/sar_core.toml
 JOBS   ?= $(shell nproc)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl ramp unit-test logic-test signoff test clean
+.PHONY: all setup rtl layout ramp unit-test logic-test signoff test clean
 
-all: rtl ramp
+all: rtl layout ramp
 
 setup:
 	bash .ci/setup
 
-ramp: rtl
+ramp: rtl layout
 	signoff sim $(CONFIG) ramp --corner tt -j 1
 
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-# only SIGNOFF PASS or SIGNOFF OPEN (every failure pending) lets the run through
-signoff: rtl
+# the drawn core passes outright; the column passes or has every failure pending
+signoff: rtl layout
+	signoff run $(CORE) -j $(JOBS) | tee $(BUILD)/signoff_core.log
 	signoff run $(CONFIG) -j $(JOBS) | tee $(BUILD)/signoff.log
 	@echo "pending:"; cat signoff/pending
+	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF PASS( |$$)'
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-test: rtl unit-test logic-test signoff
+test: rtl layout unit-test logic-test signoff
+
+# always redrawn, because a fault patches the script and takes only seconds
+layout:
+	@test -f "$(MAGICRC)" || { echo "layout: no sky130A magicrc under PDK_ROOT" >&2; exit 1; }
+	rm -rf $(BUILD)/layout $(BUILD)/gds/sar_core.gds
+	mkdir -p $(BUILD)/layout $(BUILD)/gds
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/sar_core.tcl) > magic.log 2>&1 < /dev/null
+	test -s $(BUILD)/gds/sar_core.gds
 
 rtl: $(COSIM)
 
@@ -52,6 +64,38 @@ $(COSIM): $(RTL) $(SHIM)/src/verilator_shim.cpp
 
 logic-test:
 	$(PYTHON) tests/logic/run.py
+
+# Each block bench runs once at every crossing corner, outside CI, one run at a time. A run that
+# fails does not stop the others, and the target fails at the end if any did.
+.PHONY: crossings crossings-blocks crossings-ramp
+
+crossings: crossings-blocks .WAIT crossings-ramp
+
+crossings-blocks:
+	mkdir -p $(BUILD)/crossings
+	@failed=""; \
+	for corner in ss_1v7_85c ff_1v7_85c ff_1v9_m20c tt_rc_high tt_rc_low; do \
+		for bench in branch noise dac_settle comp_decision; do \
+			run=$(BUILD)/crossings/$$bench.$$corner; \
+			start=$$(date +%s); \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out $$run \
+				> $$run.log 2>&1 || failed="$$failed $$bench.$$corner"; \
+			echo "run time $$(( $$(date +%s) - start )) s" >> $$run.log; \
+			echo "== $$bench at $$corner"; grep -v '^row ' $$run.log | cut -c1-400; \
+		done; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+
+# the ramp takes about 20 minutes at this corner
+crossings-ramp: rtl layout
+	mkdir -p $(BUILD)/crossings
+	@run=$(BUILD)/crossings/ramp.ss_1v7_85c; \
+	start=$$(date +%s); \
+	signoff sim benches/crossings.toml ramp --corner ss_1v7_85c --samples 0 -j 1 --out $$run > $$run.log 2>&1; \
+	status=$$?; \
+	echo "run time $$(( $$(date +%s) - start )) s" >> $$run.log; \
+	cat $$run.log; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,269 @@
+set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir sar_comp.tcl]
+source [file join $layout_dir sar_rstbr.tcl]
+
+drc off
+units microns
+
+set track_pitch 1.0
+set track_width 0.5
+set stub_width 0.5
+
+# rc copies on vp, the same devices as the branch's rc pair: an idle pair to vcm and a pair held on
+#   name   model          w  l     nf  gate  outer
+set core_vp_devices {
+    monn   nfet_01v8_lvt  4  0.35  2   avdd  vp
+    monp   pfet_01v8_lvt  8  0.35  4   avss  vp
+    moffn  nfet_01v8_lvt  4  0.35  2   avss  vcm
+    moffp  pfet_01v8_lvt  8  0.35  4   avdd  vcm
+}
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make
+}
+
+proc cell_size {cell} {
+    load $cell
+    select top cell
+    set bbox [box values]
+    select clear
+    return [list [lindex $bbox 2] [lindex $bbox 3]]
+}
+
+# a pin of a placed instance in the core's coordinates; a mirrored instance flips about its own bbox
+proc pin {cell x0 y0 width mirrored name} {
+    lassign $::pin($cell,$name) layer x1 y1 x2 y2
+    if {$mirrored} {
+        lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+    }
+    return [list $layer [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
+}
+
+proc middle_x {rect} {
+    return [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
+}
+
+# blocks
+sar_comp_draw
+sar_rstbr_draw
+lassign [cell_size sar_comp] comp_width comp_height
+lassign [cell_size sar_rstbr] branch_width branch_height
+
+# floorplan
+# vn of the comparator lies on x = 0 and branch B is branch A mirrored about that axis. The branches
+# sit above the comparator, clear of its vp entry, with the branch control tracks between them.
+set tracks_top {vin vr4 vcm rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b}
+set tracks_bottom {azi azs latch dout ibias}
+set comp_x [grid [expr {-[middle_x $::pin(sar_comp,vn)]}]]
+set vp_x [expr {$comp_x + [middle_x $::pin(sar_comp,vp)]}]
+set vcm_x [expr {$comp_x + [middle_x $::pin(sar_comp,vcm)]}]
+set half [grid [expr {-$vp_x + 2.85}]]
+set a_x [expr {-$half - $branch_width}]
+set b_x $half
+set channel_y [expr {$comp_height + 1.5}]
+set branch_y [grid [expr {$channel_y + [llength $tracks_top] * $track_pitch + 1.0}]]
+set left [expr {$a_x - 1.0}]
+set right [expr {$b_x + $branch_width + 1.0}]
+
+load sar_core
+drc off
+box ${comp_x}um 0um ${comp_x}um 0um
+getcell sar_comp
+identify xcomp
+box ${a_x}um ${branch_y}um ${a_x}um ${branch_y}um
+getcell sar_rstbr
+identify xbra
+box ${b_x}um ${branch_y}um ${b_x}um ${branch_y}um
+getcell sar_rstbr
+identify xbrb
+sideways
+select clear
+
+proc comp_pin {name} {
+    return [pin sar_comp $::comp_x 0 $::comp_width 0 $name]
+}
+proc a_pin {name} {
+    return [pin sar_rstbr $::a_x $::branch_y $::branch_width 0 $name]
+}
+proc b_pin {name} {
+    return [pin sar_rstbr $::b_x $::branch_y $::branch_width 1 $name]
+}
+
+# switch row between the branches, on the branches' own rails
+set avss_rail [a_pin avss]
+set avdd_rail [a_pin avdd]
+set outer_y [expr {([lindex [a_pin vn] 2] + [lindex [a_pin vn] 4]) / 2.0}]
+set plate_y [expr {$outer_y + 0.7}]
+set diff_top [expr {$outer_y - 0.45}]
+sar_rstbr_rail -$half $half [lindex $avss_rail 2] [lindex $avss_rail 4] psubdiff psubdiffcont
+sar_rstbr_rect nwell [expr {-$half - 0.3}] [expr {[lindex $avdd_rail 2] - 0.3}] [expr {$half + 0.3}] \
+    [expr {[lindex $avdd_rail 4] + 0.3}]
+sar_rstbr_rail -$half $half [lindex $avdd_rail 2] [lindex $avdd_rail 4] nsubdiff nsubdiffcont
+port_label avss metal1 -2.0 [lindex $avss_rail 2] 2.0 [lindex $avss_rail 4]
+port_label avdd metal1 -2.0 [lindex $avdd_rail 2] 2.0 [lindex $avdd_rail 4]
+
+# rc copies on vp, placed against the vp entry
+set x [expr {$vp_x + 1.5}]
+foreach {name model w l nf gate outer} $core_vp_devices {
+    lassign [sar_rstbr_generate $name $model $w $l $nf sar_core] cell diffusion pads
+    lassign $diffusion dx1 dy1 dx2 dy2
+    lassign $pads px1 py1 px2 py2
+    set origin_x [sar_rstbr_snap [expr {$x - $dx1}]]
+    set bottom [expr {$diff_top - $w / $nf}]
+    set origin_y [sar_rstbr_snap [expr {$bottom - $dy1}]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $origin_x $origin_y
+    identify x$name
+    set x1 [expr {$origin_x + $dx1}]
+    set x2 [expr {$origin_x + $dx2}]
+    set x [expr {$x2 + 1.6}]
+
+    # source and drain strips, even ones to the vp bar
+    set space [expr {($dx2 - $dx1 - $nf * $l) / ($nf + 1)}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set strip [expr {$x1 + $space / 2.0 + $k * ($l + $space)}]
+        lappend strips $strip
+        set y [expr {$k % 2 ? $outer_y : $plate_y}]
+        sar_rstbr_rect metal1 [expr {$strip - 0.115}] [expr {$diff_top - 0.05}] [expr {$strip + 0.115}] $y
+        sar_rstbr_via1 $strip $y
+    }
+    set device($name) [list $x1 $x2 $strips $outer]
+
+    # gate pads to their rail, up to avdd on met3 over the bars
+    set pad_y1 [expr {$origin_y + $py1}]
+    set pad_y2 [expr {$origin_y + $py2}]
+    sar_rstbr_rect metal1 [expr {$origin_x + $px1}] $pad_y1 [expr {$origin_x + $px2}] $pad_y2
+    set gate_x [expr {($x1 + $x2) / 2.0}]
+    if {$gate eq "avss"} {
+        sar_rstbr_rect metal1 [expr {$gate_x - 0.16}] [lindex $avss_rail 4] [expr {$gate_x + 0.16}] $pad_y2
+    } else {
+        set rail_y [expr {([lindex $avdd_rail 2] + [lindex $avdd_rail 4]) / 2.0}]
+        set via_y [expr {$pad_y1 - 0.07}]
+        sar_rstbr_rect metal1 [expr {$gate_x - 0.16}] [expr {$via_y - 0.16}] [expr {$gate_x + 0.16}] $pad_y2
+        sar_rstbr_via1 $gate_x $via_y
+        sar_rstbr_via2 $gate_x $via_y
+        sar_rstbr_rect metal3 [expr {$gate_x - 0.165}] $via_y [expr {$gate_x + 0.165}] $rail_y
+        sar_rstbr_via2 $gate_x $rail_y
+        sar_rstbr_via1 $gate_x $rail_y
+    }
+    if {[string match *p $name]} {
+        sar_rstbr_rect nwell [expr {$x1 - 0.5}] [expr {$bottom - 0.7}] [expr {$x2 + 0.5}] \
+            [expr {[lindex $avdd_rail 2] + 0.3}]
+    }
+}
+set vp_bar_x2 [expr {[lindex [lindex $device(moffp) 2] end] + 0.2}]
+sar_rstbr_rect metal2 $vp_x [expr {$plate_y - 0.15}] $vp_bar_x2 [expr {$plate_y + 0.15}]
+lassign $device(monn) n1 n2 nstrips
+lassign $device(monp) p1 p2 pstrips
+sar_rstbr_rect metal2 [expr {[lindex $nstrips 1] - 0.2}] [expr {$outer_y - 0.15}] \
+    [expr {[lindex $pstrips end-1] + 0.2}] [expr {$outer_y + 0.15}]
+sar_rstbr_rect metal2 [expr {$n2 + 0.35}] [expr {$outer_y - 0.15}] [expr {$n2 + 0.65}] [expr {$plate_y + 0.15}]
+lassign $device(moffn) n1 n2 nstrips
+lassign $device(moffp) p1 p2 pstrips
+sar_rstbr_rect metal2 [expr {[lindex $nstrips 1] - 0.2}] [expr {$outer_y - 0.15}] \
+    [expr {[lindex $pstrips end-1] + 0.2}] [expr {$outer_y + 0.15}]
+set copy_vcm_x [expr {($n2 + $p1) / 2.0}]
+sar_rstbr_rect metal2 [expr {$copy_vcm_x - 0.15}] $branch_y [expr {$copy_vcm_x + 0.15}] $outer_y
+if {$x > -1.5} {
+    error "sar_core: the rc copies reach the vn axis"
+}
+
+# vp and vn entries, met2 from the comparator to the same height
+set entry_top [expr {$plate_y + 0.35}]
+rect m2 [expr {$vp_x - 0.25}] $comp_height [expr {$vp_x + 0.25}] $entry_top
+rect m2 -0.25 $comp_height 0.25 $entry_top
+port_label vp m2 [expr {$vp_x - 0.25}] [expr {$entry_top - 0.5}] [expr {$vp_x + 0.25}] $entry_top
+port_label vn m2 -0.25 [expr {$entry_top - 0.5}] 0.25 $entry_top
+
+# vn across to both branches on met4, a via stack outside each branch's edge
+proc vn_stack {x y} {
+    via via2 $x $y
+    via via3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+set stack_a [expr {[lindex [a_pin vn] 3] + 0.6}]
+set stack_b [expr {[lindex [b_pin vn] 1] - 0.6}]
+rect m2 [lindex [a_pin vn] 3] [expr {$outer_y - 0.15}] [expr {$stack_a + 0.25}] [expr {$outer_y + 0.15}]
+rect m2 [expr {$stack_b - 0.25}] [expr {$outer_y - 0.15}] [lindex [b_pin vn] 1] [expr {$outer_y + 0.15}]
+vn_stack $stack_a $outer_y
+vn_stack $stack_b $outer_y
+vn_stack 0 $outer_y
+rect m4 [expr {$stack_a - 0.3}] [expr {$outer_y - 0.3}] [expr {$stack_b + 0.3}] [expr {$outer_y + 0.3}]
+
+# comparator supplies, out past its right edge and up to the switch row rails
+set strap_x [expr {$comp_x + $comp_width + 2.0}]
+foreach net {avss avdd} offset {0.0 3.0} {
+    lassign [comp_pin $net] layer x1 y1 x2 y2
+    set x [expr {$strap_x + $offset}]
+    set rail [a_pin $net]
+    rect m1 $x2 $y1 [expr {$x + 0.75}] $y2
+    rect m1 [expr {$x - 0.75}] [lindex $rail 2] [expr {$x + 0.75}] [lindex $rail 4]
+    rect m2 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] [lindex $rail 4]
+    for {set y [expr {$y1 + 0.3}]} {$y + 0.3 <= $y2} {set y [expr {$y + 0.6}]} {
+        via via1 $x $y
+    }
+    for {set y [expr {[lindex $rail 2] + 0.3}]} {$y + 0.3 <= [lindex $rail 4]} {set y [expr {$y + 0.6}]} {
+        via via1 $x $y
+    }
+}
+if {$strap_x + 3.75 > $b_x - 1.0} {
+    error "sar_core: the supply straps reach branch B"
+}
+
+# control tracks, met3, with met2 stubs from the pins
+proc tracks {names y0 step x1 x2} {
+    set index 0
+    foreach net $names {
+        set y [expr {$y0 + $index * $step}]
+        dict set ::track_y $net $y
+        rect m3 $x1 [expr {$y - $::track_width / 2}] $x2 [expr {$y + $::track_width / 2}]
+        port_label $net m3 $x1 [expr {$y - $::track_width / 2}] [expr {$x1 + 1.0}] [expr {$y + $::track_width / 2}]
+        incr index
+    }
+}
+tracks $tracks_top $channel_y $track_pitch $left $right
+tracks $tracks_bottom -1.5 -$track_pitch $left [expr {$comp_x + $comp_width + 1.0}]
+
+proc drop {x y_pin net} {
+    set y [dict get $::track_y $net]
+    rect m2 [expr {$x - $::stub_width / 2}] [expr {min($y, $y_pin) - 0.25}] \
+        [expr {$x + $::stub_width / 2}] [expr {max($y, $y_pin) + 0.25}]
+    via via2 $x $y
+}
+foreach net {vin vr4 vcm} {
+    drop [middle_x [a_pin $net]] $branch_y $net
+    drop [middle_x [b_pin $net]] $branch_y $net
+}
+foreach switch {rs rh rz rc} {
+    foreach suffix {"" _b} {
+        drop [middle_x [a_pin $switch$suffix]] $branch_y ${switch}a$suffix
+        drop [middle_x [b_pin $switch$suffix]] $branch_y ${switch}b$suffix
+    }
+}
+foreach net $tracks_bottom {
+    drop [middle_x [comp_pin $net]] 0 $net
+}
+drop $vcm_x $comp_height vcm
+drop $copy_vcm_x $branch_y vcm
+
+save sar_core
+writeall force
+gds write [file join $layout_dir .. build gds sar_core.gds]
+puts "sar_core: [expr {$right - $left}] um wide, comparator $comp_width x $comp_height um, branch $branch_width x $branch_height um"
+quit -noprompt
