@@ -88,7 +88,7 @@ xsample vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b avdd 0 sar_sample
 xbank vp b7 b6 b5 b4 b3 b2 b1 b0 bd 0 sar_cdac
 xcore vp vn vin vr4 vcm azi azs latch dout ibias rsa rsa_b rha rha_b rza rza_b rca rca_b
 + rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd 0 sar_core
-cwvp vp 0 20f    $ estimated wire load, vp from the bank to the comparator, as in sar_column
+cwvp vp 0 5f    $ estimated wire load, vp from the bank to the core port, as in sar_column
 
 .control
 set num_threads=1

@@ -4,9 +4,13 @@
 from pathlib import Path
 
 UNIT_SIDE = 1.9          # um, 2 fF/um2 on (w + 0.15)(l + 0.15) gives 8.4 fF
-PLATE_LOAD = 0.5         # fF a unit, met3 bottom plate to substrate with fringe
 BIT_ROUTE = 1.5          # fF a bit, common-centroid route across the array
-TOP_LOAD = 40            # fF, met4 straps over a 48 x 48 um array and the run to the comparator
+
+# The bank is not drawn yet. Its array is the branch array, so these loads are the extracted branch
+# array's (signoff extract of sar_core, 256 units) shared out by unit.
+TOP_TO_PLATE = 146.7 / 256   # fF a unit, met4 top straps over the met3 bottom plate
+PLATE_LOAD = 33.9 / 256      # fF a unit, bottom plate to substrate and avdd
+TOP_LOAD = 8.4               # fF, top plate to substrate and avdd
 
 BITS = [("b%d" % bit, 2 ** bit) for bit in range(7, -1, -1)] + [("bd", 1)]
 
@@ -28,8 +32,11 @@ def main():
     for name, units in BITS:
         load = PLATE_LOAD * units + BIT_ROUTE
         plates = "%d plates" % units if units > 1 else "one plate"
-        lines.append("cw%s %s avss %gf    $ estimated wire load, %s and route" % (name[1:], name, load, plates))
-    lines.append("cwtop top avss %gf    $ estimated wire load, top-plate straps" % TOP_LOAD)
+        lines.append("cw%s %s avss %.4gf    $ estimated wire load, %s and route" % (name[1:], name, load, plates))
+    for name, units in BITS:
+        lines.append("ct%s top %s %.4gf    $ estimated wire load, top straps over the %s plate"
+                     % (name[1:], name, TOP_TO_PLATE * units, name))
+    lines.append("cwtop top avss %gf    $ estimated wire load, top-plate straps to substrate" % TOP_LOAD)
     lines.append(".ends")
 
     path = Path(__file__).resolve().parent / "sar_cdac.spice"

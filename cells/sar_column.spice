@@ -11,5 +11,5 @@ xbank vp b7 b6 b5 b4 b3 b2 b1 b0 bd avss sar_cdac
 xcore vp vn vin vr4 vcm azi azs latch dout ibias rsa rsa_b rha rha_b rza rza_b rca rca_b
 + rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd avss sar_core
 
-cwvp vp avss 20f    $ estimated wire load, vp from the bank to the comparator
+cwvp vp avss 5f    $ estimated wire load, vp from the bank to the core port, the run inside the core being extracted
 .ends
