@@ -77,11 +77,13 @@ xcore vp vn vin vr4 vcm azi azs latch dout ibias rsa rsa_b rha rha_b rza rza_b r
 xbank vp 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 cdout dout 0 5f
 
-* b serves the second row, a the third, both with the level sampled a row before
-.meas tran vn_b find v(vn) at={tr0+trow+tvn}
+* a serves the third row and b the fourth
+* The second row is skipped, because its idle branch a served the first row without a sampled reset
+* level, and the coupling of that plate's step at rz onto vn would show as a branch difference.
 .meas tran vn_a find v(vn) at={tr0+2*trow+tvn}
+.meas tran vn_b find v(vn) at={tr0+3*trow+tvn}
 .meas tran diff_mv param='1000*(vn_a-vn_b)'
 
 .save v(vn)
-.tran 2n {tr0+2*trow+tvn+20n}
+.tran 2n {tr0+3*trow+tvn+20n}
 .end

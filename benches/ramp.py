@@ -23,7 +23,8 @@ LSB = (TAPS[4] - TAPS[0]) / 1024
 
 # row 0 is the flagged first row; rows 1..8 carry the levels, two near each inner tap boundary
 INPUT_CODES = [40.3, 253.6, 258.4, 509.7, 514.2, 765.5, 770.3, 990.6]
-RESET_LEVELS = [1.400, 1.415, 1.388, 1.420, 1.382, 1.405, 1.380, 1.410, 1.393]
+# each branch gets reset levels on both sides of vr4, so that a branch offset cannot pass for a gain error
+RESET_LEVELS = [1.400, 1.415, 1.388, 1.382, 1.420, 1.405, 1.380, 1.393, 1.410]
 FIRST_SIGNAL = 0.90
 
 SIGNAL_CYCLE = 0

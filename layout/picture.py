@@ -1,4 +1,4 @@
-"""Draws a PNG of build/gds/sar_core.gds for the datasheet. Run with KLayout's Python: make layout-picture."""
+"""PNG of the drawn core for the documents, run by make layout-picture with KLayout's Python."""
 
 import sys
 from pathlib import Path
@@ -38,7 +38,7 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(target), 900, 420)
+    view.save_image(str(target), 560, 700)
     print(f"{target}: {layout.top_cell().name}, {layout.top_cell().bbox().width() * layout.dbu:.1f} x "
           f"{layout.top_cell().bbox().height() * layout.dbu:.1f} um")
 

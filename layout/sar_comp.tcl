@@ -226,6 +226,31 @@ proc sar_comp_fingers {width} {
     return $count
 }
 
+# MIM painted as the generator draws it, because the generator raises w and l to 2 um
+proc sar_comp_mim {width length} {
+    set cell [format "sar_comp_mim_%gx%g" $width $length]
+    if {[cellname list exists $cell] ne "0"} {
+        return $cell
+    }
+    set inset [expr {min(0.4, ($width - 0.6) / 2.0, ($length - 0.6) / 2.0)}]
+    load $cell
+    foreach {layer x0 y0 x1 y1} [list \
+            m3 0 0 [expr {$width + 1.86}] [expr {$length + 0.4}] \
+            capm 0.2 0.2 [expr {$width + 0.2}] [expr {$length + 0.2}] \
+            m4 0.395 0.395 [expr {$width + 0.005}] [expr {$length + 0.005}] \
+            mimcc [expr {0.2 + $inset}] [expr {0.2 + $inset}] \
+                [expr {$width + 0.2 - $inset}] [expr {$length + 0.2 - $inset}] \
+            m4 [expr {$width + 1.36}] 0.06 [expr {$width + 1.84}] [expr {$length + 0.34}] \
+            via3 [expr {$width + 1.36}] 0.06 [expr {$width + 1.84}] [expr {$length + 0.34}]] {
+        box values $x0 $y0 $x1 $y1
+        paint $layer
+    }
+    select top cell
+    select clear
+    load sar_comp
+    return $cell
+}
+
 # kit device at the origin, returning its size
 proc sar_comp_generate {name} {
     global sar_comp
@@ -233,7 +258,10 @@ proc sar_comp_generate {name} {
     select clear
     box 0um 0um 0um 0um
     if {$model eq "cap_mim_m3_1"} {
-        magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length
+        set cell [sar_comp_mim $width $length]
+        box 0um 0um 0um 0um
+        getcell $cell
+        identify $name
     } else {
         set fingers [sar_comp_fingers $width]
         magic::gencell sky130::sky130_fd_pr__$model $name \
