@@ -13,7 +13,7 @@ CORE   := signoff/sar_core.toml
 JOBS   ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout ramp unit-test logic-test signoff test clean
+.PHONY: all setup rtl layout layout-picture ramp unit-test logic-test signoff test clean
 
 all: rtl layout ramp
 
@@ -35,6 +35,10 @@ signoff: rtl layout
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: rtl layout unit-test logic-test signoff
+
+# the committed picture of the drawn core, made by hand and never in CI
+layout-picture: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module} layout/picture.py build/gds/sar_core.gds doc/sar_core_layout.png
 
 # always redrawn, because a fault patches the script and takes only seconds
 layout:
@@ -71,7 +75,7 @@ logic-test:
 
 crossings: crossings-blocks .WAIT crossings-ramp
 
-crossings-blocks:
+crossings-blocks: layout
 	mkdir -p $(BUILD)/crossings
 	@failed=""; \
 	for corner in ss_1v7_85c ff_1v7_85c ff_1v9_m20c tt_rc_high tt_rc_low; do \

@@ -1,130 +1,246 @@
-sar_comp decision bench, auto-zero then ten decisions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/sar_comp.spice
+comp_decision: comparator decisions through the serving reset branch after full-scale trials
 
-.temp 27
 .options method=gear reltol=1e-4 vntol=1u abstol=1p
 
-* vdd: supply of the corner
-.param vdd=1.8
-* vsig: bank bottom-plate level held during sampling
-.param vsig=0.9
-* gbank: top-plate gain of the bank, 2.4 pF against about 0.16 pF of wiring and comparator input
-.param gbank=0.937
-* dofs: vp - vn left by auto-zero, measured by the first run and removed from every trial
-.param dofs=0
+.param vsig=0.9       $ bank plate level while the bank samples
+.param vrst=1.40      $ reset level on branch a, at vr4, so that rh moves vn by its injection alone
+.param tclk=20n
+.param tr0=100n       $ cycle 0 of the serving row, after cycles 50 to 54 of the row in which a sampled
+.param lsb={1/1024}   $ 0.977 mV at the converter input
+.param probe=0.01     $ plate step between the last two latch edges, in the runs without trials
+.param trials=0       $ 0 in the two calibration runs, 1 in the trial run
+.param gain=1         $ gain from the plate to vp - vn, from the first run
+.param corr0=0 corr1=0 corr2=0 corr3=0 corr4=0 corr5=0 corr6=0 corr7=0 corr8=0 corr9=0
+
+* trials in LSB at the converter input, full scale against a quarter LSB of the other sign
+.param trial0=512 trial1=-0.25 trial2=1 trial3=-512 trial4=0.25
+.param trial5=-1 trial6=512 trial7=-1 trial8=0.25 trial9=-0.25
+
+.csparam vdd={vdd}
+.csparam tclk={tclk}
+.csparam tr0={tr0}
+.csparam probe={probe}
+.csparam trial0={trial0}
+.csparam trial1={trial1}
+.csparam trial2={trial2}
+.csparam trial3={trial3}
+.csparam trial4={trial4}
+.csparam trial5={trial5}
+.csparam trial6={trial6}
+.csparam trial7={trial7}
+.csparam trial8={trial8}
+.csparam trial9={trial9}
 
 * supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
-vbsup bsup 0 {vdd}
-ibias bsup ibias 5u
-vcmsrc vcm0 0 1.0
-rcm vcm0 vcm 500
+vbias bias_feed 0 {vdd}
+ibias bias_feed ibias 5u
+rbias bias_feed ibias 10meg
 
-* control lines through the kit buffer, 50 ohm sources, 1 ns edges
-vazi azi_in0 0 pwl(0 {vdd} 180n {vdd} 181n 0)
-razi azi_in0 azi_in 50
-xbazi azi_in 0 0 dvdd dvdd azi sky130_fd_sc_hd__buf_2
-vazs azs_in0 0 pwl(0 {vdd} 160n {vdd} 161n 0)
-razs azs_in0 azs_in 50
-xbazs azs_in 0 0 dvdd dvdd azs sky130_fd_sc_hd__buf_2
-vlat lat_in0 0 pulse(0 {vdd} 280n 1n 1n 19n 80n 10)
-rlat lat_in0 lat_in 50
-xblat lat_in 0 0 dvdd dvdd latch sky130_fd_sc_hd__buf_2
-vconv conv 0 pwl(0 0 200n 0 201n 1)
+* vr4 tap and vcm
+vtap4 tap4 0 1.40
+rtap4 tap4 vr4 200
+vvcm vcm_feed 0 1.0
+rvcm vcm_feed vcm 500
 
-* bank: trials on the bottom plate through a 200 ohm reference path
-* The decision sequence alternates in sign: full-scale overdrive, then 0.25 mV and 1 mV inputs.
-vbank bank0 0 pwl(
-+ 0 {vsig} 220n {vsig}
-+ 221n {vsig+(0.5-dofs)/gbank} 300n {vsig+(0.5-dofs)/gbank}
-+ 301n {vsig+(-0.25e-3-dofs)/gbank} 380n {vsig+(-0.25e-3-dofs)/gbank}
-+ 381n {vsig+(1e-3-dofs)/gbank} 460n {vsig+(1e-3-dofs)/gbank}
-+ 461n {vsig+(-0.5-dofs)/gbank} 540n {vsig+(-0.5-dofs)/gbank}
-+ 541n {vsig+(0.25e-3-dofs)/gbank} 620n {vsig+(0.25e-3-dofs)/gbank}
-+ 621n {vsig+(-1e-3-dofs)/gbank} 700n {vsig+(-1e-3-dofs)/gbank}
-+ 701n {vsig+(0.5-dofs)/gbank} 780n {vsig+(0.5-dofs)/gbank}
-+ 781n {vsig+(-1e-3-dofs)/gbank} 860n {vsig+(-1e-3-dofs)/gbank}
-+ 861n {vsig+(0.25e-3-dofs)/gbank} 940n {vsig+(0.25e-3-dofs)/gbank}
-+ 941n {vsig+(-0.25e-3-dofs)/gbank} 1100n {vsig+(-0.25e-3-dofs)/gbank})
-rbank bank0 bankb 200
-xbank vp bankb sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-cwp vp 0 100f
+* pga, the signal during S and the next reset level after it
+vpga pga 0 pwl(0 {vrst} {tr0} {vrst} {tr0+20n} {vsig} {tr0+11*tclk} {vsig} {tr0+11*tclk+20n} {vrst})
+rpga pga vin 2k
 
-* reset branch on vn: bottom plate floats during sampling, then goes to vr4
-* The bottom plate is driven one cycle before the first trial, so the residual can be measured.
-vr4 vr4 0 1.4
-sbranch branchb vr4 conv 0 swbranch
-.model swbranch sw vt=0.5 vh=0.1 ron=200 roff=1e12
-xbranch vn branchb sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-cwn vn 0 100f
+* bank plate
+* Without trials the plate stays at vsig but for the probe step. From cycle 11 each segment takes
+* out the residual vp - vn and the comparator threshold that the calibration runs found at that
+* latch edge, so that each trial is taken about the comparator's own threshold.
+vplate plate_feed 0 pwl(0 {vsig} {tr0+11*tclk} {vsig}
++ {tr0+11*tclk+1n} {vsig+trials*trial0*lsb-corr0/gain} {tr0+15*tclk} {vsig+trials*trial0*lsb-corr0/gain}
++ {tr0+15*tclk+1n} {vsig+trials*trial1*lsb-corr1/gain} {tr0+19*tclk} {vsig+trials*trial1*lsb-corr1/gain}
++ {tr0+19*tclk+1n} {vsig+trials*trial2*lsb-corr2/gain} {tr0+23*tclk} {vsig+trials*trial2*lsb-corr2/gain}
++ {tr0+23*tclk+1n} {vsig+trials*trial3*lsb-corr3/gain} {tr0+27*tclk} {vsig+trials*trial3*lsb-corr3/gain}
++ {tr0+27*tclk+1n} {vsig+trials*trial4*lsb-corr4/gain} {tr0+31*tclk} {vsig+trials*trial4*lsb-corr4/gain}
++ {tr0+31*tclk+1n} {vsig+trials*trial5*lsb-corr5/gain} {tr0+35*tclk} {vsig+trials*trial5*lsb-corr5/gain}
++ {tr0+35*tclk+1n} {vsig+trials*trial6*lsb-corr6/gain} {tr0+39*tclk} {vsig+trials*trial6*lsb-corr6/gain}
++ {tr0+39*tclk+1n} {vsig+trials*trial7*lsb-corr7/gain} {tr0+43*tclk} {vsig+trials*trial7*lsb-corr7/gain}
++ {tr0+43*tclk+1n} {vsig+trials*trial8*lsb-corr8/gain} {tr0+47*tclk} {vsig+trials*trial8*lsb-corr8/gain}
++ {tr0+47*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain} {tr0+47.5*tclk} {vsig+trials*trial9*lsb-corr9/gain}
++ {tr0+47.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe} {tr0+48.5*tclk} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe}
++ {tr0+48.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain})
+rplate plate_feed plate 200
 
-* logic input load
-cdout dout 0 5f
+* switch sequence of sar_ctrl, each line through a kit buffer
+* The bench starts in cycle 50 of the row before, in which b served and a sampled. azi and azs are
+* on from the start so that the operating point is defined, and release at cycles 8 and 9.
+vrza rza_feed 0 pwl(0 {vdd} {tr0-4*tclk} {vdd} {tr0-4*tclk+1n} 0)
+vrzab rzab_feed 0 pwl(0 0 {tr0-4*tclk} 0 {tr0-4*tclk+1n} {vdd})
+vrsa rsa_feed 0 pwl(0 {vdd} {tr0-3*tclk} {vdd} {tr0-3*tclk+1n} 0)
+vrsab rsab_feed 0 pwl(0 0 {tr0-3*tclk} 0 {tr0-3*tclk+1n} {vdd})
+vrcb rcb_feed 0 pwl(0 {vdd} {tr0-4*tclk} {vdd} {tr0-4*tclk+1n} 0)
+vrcbb rcbb_feed 0 pwl(0 0 {tr0-4*tclk} 0 {tr0-4*tclk+1n} {vdd})
+vrhb rhb_feed 0 pwl(0 {vdd} {tr0-4*tclk} {vdd} {tr0-4*tclk+1n} 0)
+vrhbb rhbb_feed 0 pwl(0 0 {tr0-4*tclk} 0 {tr0-4*tclk+1n} {vdd})
+vrca rca_feed 0 pwl(0 0 {tr0} 0 {tr0+1n} {vdd})
+vrcab rcab_feed 0 pwl(0 {vdd} {tr0} {vdd} {tr0+1n} 0)
+vrha rha_feed 0 pwl(0 0 {tr0+11*tclk} 0 {tr0+11*tclk+1n} {vdd})
+vrhab rhab_feed 0 pwl(0 {vdd} {tr0+11*tclk} {vdd} {tr0+11*tclk+1n} 0)
+vrzb rzb_feed 0 pwl(0 0 {tr0+13*tclk} 0 {tr0+13*tclk+1n} {vdd})
+vrzbb rzbb_feed 0 pwl(0 {vdd} {tr0+13*tclk} {vdd} {tr0+13*tclk+1n} 0)
+vrsb rsb_feed 0 pwl(0 0 {tr0+13*tclk} 0 {tr0+13*tclk+1n} {vdd})
+vrsbb rsbb_feed 0 pwl(0 {vdd} {tr0+13*tclk} {vdd} {tr0+13*tclk+1n} 0)
+vazs azs_feed 0 pwl(0 {vdd} {tr0+8*tclk} {vdd} {tr0+8*tclk+1n} 0)
+vazi azi_feed 0 pwl(0 {vdd} {tr0+9*tclk} {vdd} {tr0+9*tclk+1n} 0)
+vlatch latch_feed 0 pulse(0 {vdd} {tr0+14*tclk} 1n 1n {tclk-1n} {4*tclk} 10)
+xbrza rza_feed 0 0 dvdd dvdd rza sky130_fd_sc_hd__buf_2
+xbrzab rzab_feed 0 0 dvdd dvdd rza_b sky130_fd_sc_hd__buf_2
+xbrsa rsa_feed 0 0 dvdd dvdd rsa sky130_fd_sc_hd__buf_2
+xbrsab rsab_feed 0 0 dvdd dvdd rsa_b sky130_fd_sc_hd__buf_2
+xbrcb rcb_feed 0 0 dvdd dvdd rcb sky130_fd_sc_hd__buf_2
+xbrcbb rcbb_feed 0 0 dvdd dvdd rcb_b sky130_fd_sc_hd__buf_2
+xbrhb rhb_feed 0 0 dvdd dvdd rhb sky130_fd_sc_hd__buf_2
+xbrhbb rhbb_feed 0 0 dvdd dvdd rhb_b sky130_fd_sc_hd__buf_2
+xbrca rca_feed 0 0 dvdd dvdd rca sky130_fd_sc_hd__buf_2
+xbrcab rcab_feed 0 0 dvdd dvdd rca_b sky130_fd_sc_hd__buf_2
+xbrha rha_feed 0 0 dvdd dvdd rha sky130_fd_sc_hd__buf_2
+xbrhab rhab_feed 0 0 dvdd dvdd rha_b sky130_fd_sc_hd__buf_2
+xbrzb rzb_feed 0 0 dvdd dvdd rzb sky130_fd_sc_hd__buf_2
+xbrzbb rzbb_feed 0 0 dvdd dvdd rzb_b sky130_fd_sc_hd__buf_2
+xbrsb rsb_feed 0 0 dvdd dvdd rsb sky130_fd_sc_hd__buf_2
+xbrsbb rsbb_feed 0 0 dvdd dvdd rsb_b sky130_fd_sc_hd__buf_2
+xbazs azs_feed 0 0 dvdd dvdd azs sky130_fd_sc_hd__buf_2
+xbazi azi_feed 0 0 dvdd dvdd azi sky130_fd_sc_hd__buf_2
+xblatch latch_feed 0 0 dvdd dvdd latch sky130_fd_sc_hd__buf_2
 
-xcomp vp vn vcm azi azs latch dout ibias avdd 0 sar_comp
+* core with branch a serving, one 2 pF plate standing in for the bank on vp
+xcore vp vn vin vr4 vcm azi azs latch dout ibias rsa rsa_b rha rha_b rza rza_b rca rca_b
++ rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd 0 sar_core
+xbank vp plate sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xdoutload dout 0 0 dvdd dvdd dout_load sky130_fd_sc_hd__inv_1
 
-.save v(vp) v(vn) v(dout) v(latch) i(vavdd) i(vbsup)
+.save v(vp) v(vn) v(dout) v(latch) v(xcore.xcomp.o2p) v(xcore.xcomp.o2n) i(vavdd) i(vbias)
 
 .control
-set num_threads=1
+let half = vdd/2
+let tstop = tr0 + 51*tclk
+let t_before = tr0 + 47.4*tclk
+let t_after = tr0 + 48.4*tclk
+let residuals = vector(10)*0
+let thresholds = vector(10)*0
 
-* residual vp - vn after auto-zero
-tran 0.1n 220n
+* residual vp - vn at each latch edge, and the gain from the plate to vp - vn
+tran 0.05n $&tstop
 let vdiff = v(vp) - v(vn)
-meas tran dres find vdiff at=219n
-let dres_mv = dres*1e3
-print dres_mv
-alterparam dofs = $&dres
-reset
-
-tran 0.05n 1100n
-let vdiff = v(vp) - v(vn)
-meas tran vsupply find v(latch) at=290n
-let half = vsupply/2
-meas tran iavdd avg i(vavdd) from=0 to=1100n
-meas tran ibsup avg i(vbsup) from=0 to=1100n
-let idd_comp_ua = -iavdd*1e6
-let ibias_ua = -ibsup*1e6
-let itotal_ua = idd_comp_ua + ibias_ua
-
-let passes = 0
-let tworst = 0
+meas tran vp_before find v(vp) at=$&t_before
+meas tran vp_after find v(vp) at=$&t_after
+meas tran diff_before find vdiff at=$&t_before
+meas tran diff_after find vdiff at=$&t_after
+let bank_gain = (vp_after - vp_before)/probe
+let input_gain = (diff_after - diff_before)/probe
+print bank_gain input_gain
+alterparam gain = $&input_gain
 let k = 0
 while k < 10
-  let trise = 279e-9 + 80e-9*k
-  let tsample = trise + 20.5e-9
-  let vin = 0
-  meas tran vin find vdiff at=$&trise
+  let tedge = tr0 + (14 + 4*k)*tclk - 1e-9
+  meas tran tlatch when v(latch)=$&half rise=1 td=$&tedge
+  meas tran residual find vdiff at=$&tlatch
+  let residuals[k] = residual
+  alterparam corr$&k = $&residual
+  let k = k + 1
+end
+let residual_mv = 1e3*mean(residuals)
+let residual_spread_mv = 1e3*(vecmax(residuals) - vecmin(residuals))
+print residual_mv residual_spread_mv
+
+* comparator threshold at each latch edge, from pre2's output once the residual is taken out
+* The probe is cut to 1 mV, so that pre2 stays linear while it measures the gain to o2.
+alterparam probe = 0.001
+reset
+tran 0.05n $&tstop
+let vdiff = v(vp) - v(vn)
+let o2diff = v(xcore.xcomp.o2p) - v(xcore.xcomp.o2n)
+meas tran near_before find vdiff at=$&t_before
+meas tran near_after find vdiff at=$&t_after
+meas tran o2_before find o2diff at=$&t_before
+meas tran o2_after find o2diff at=$&t_after
+let o2_gain = (o2_after - o2_before)/(near_after - near_before)
+print o2_gain
+let k = 0
+while k < 10
+  let tedge = tr0 + (14 + 4*k)*tclk - 1e-9
+  meas tran tlatch when v(latch)=$&half rise=1 td=$&tedge
+  meas tran near find vdiff at=$&tlatch
+  meas tran o2_near find o2diff at=$&tlatch
+  let threshold = near - o2_near/o2_gain
+  let thresholds[k] = threshold
+  let correction = residuals[k] - threshold
+  alterparam corr$&k = $&correction
+  let k = k + 1
+end
+let offset_uv = 1e6*mean(thresholds)
+let offset_spread_uv = 1e6*(vecmax(thresholds) - vecmin(thresholds))
+print offset_uv offset_spread_uv
+
+* trials
+alterparam trials = 1
+reset
+tran 0.05n $&tstop
+let vdiff = v(vp) - v(vn)
+let o2diff = v(xcore.xcomp.o2p) - v(xcore.xcomp.o2n)
+let passes = 0
+let worst_time = 0
+let margin = 1e3
+let previous = 0
+let k = 0
+while k < 10
+  let trial = trial$&k
+  let tedge = tr0 + (14 + 4*k)*tclk - 1e-9
+  let tsample = tedge + tclk + 0.5e-9
+  meas tran tlatch when v(latch)=$&half rise=1 td=$&tedge
+  meas tran input find vdiff at=$&tlatch
+  meas tran o2 find o2diff at=$&tlatch
   meas tran dlevel find v(dout) at=$&tsample
-  meas tran tlatch when v(latch)=$&half rise=1 td=$&trise
   let tdout = 0
   meas tran tdout when v(dout)=$&half cross=1 td=$&tlatch
-  let vin_uv = vin*1e6
-  let dbit = dlevel gt half
-  let want = vin gt 0
-  let tdec = (tdout - tlatch)*1e9
-  if tdout gt tsample or tdout lt tlatch
-    let tdec = 99
+  let want = trial gt 0
+  let got = dlevel gt half
+  let polarity = 2*want - 1
+  let input_uv = 1e6*(input - thresholds[k])
+  let o2_mv = 1e3*polarity*o2
+  let time_ns = 1e9*(tdout - tlatch)
+  if tdout le tlatch | tdout gt tsample
+    let time_ns = 99
   end
-  if dbit = want and vin ne 0
+  if got = want
     let passes = passes + 1
   end
-  if tdec gt tworst
-    let tworst = tdec
+  if time_ns > worst_time
+    let worst_time = time_ns
   end
-  echo vin_uv_$&k = $&vin_uv
-  echo dout_$&k = $&dbit
-  echo t_decide_ns_$&k = $&tdec
+
+  * quarter-LSB trials right after a full-scale trial of the other sign
+  if abs(trial) < 1 & abs(previous) > 100 & trial*previous < 0
+    if o2_mv < margin
+      let margin = o2_mv
+    end
+  end
+  echo "vin_uv_$&k = $&input_uv"
+  echo "o2_mv_$&k = $&o2_mv"
+  echo "dout_$&k = $&got"
+  echo "t_decide_ns_$&k = $&time_ns"
+  let previous = trial
   let k = k + 1
 end
 
+* supply over the serving row
+meas tran iavdd avg i(vavdd) from=$&tr0 to=$&tstop
+meas tran ibsup avg i(vbias) from=$&tr0 to=$&tstop
+let idd_comp_ua = -iavdd*1e6
+let ibias_ua = -ibsup*1e6
+let itotal_ua = idd_comp_ua + ibias_ua
 print idd_comp_ua ibias_ua itotal_ua
-let t_decide_ns = tworst
-print t_decide_ns
+
+let margin_mv = margin
+let t_decide_ns = worst_time
 let pass_count = passes
-print pass_count
+print margin_mv t_decide_ns pass_count
+quit
 .endc
 .end

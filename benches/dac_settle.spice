@@ -1,15 +1,7 @@
 dac_settle: bank, sampling gates and reference driver through one conversion
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/sar_cdac.spice
-.include ../cells/sar_sample.spice
-.include ../cells/sar_drv.spice
-
-.temp 27
 .options method=gear
 
-.param vdd=1.8       $ analog and logic supply
 .param vsig=0.95     $ signal level, where the sampling gates are weakest
 .param vrst=1.35     $ reset level of the next pixel, after the signal
 .csparam vdd={vdd}

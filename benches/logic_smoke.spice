@@ -1,13 +1,9 @@
 sar_ctrl logic smoke test through d_cosim
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ctrl_io.spice
 
-.model sar_ctrl_logic d_cosim simulation="../build/sar_ctrl_cosim.so" delay=0.2n
-
-.temp 27
-.param vdd=1.8
+* make rtl builds the library
+.model sar_ctrl_logic d_cosim simulation="$ROOT/build/sar_ctrl_cosim.so" delay=0.2n
 
 .param tclk=20n    $ 50 MHz row clock
 .param trow=1.1u   $ 55 cycles a row

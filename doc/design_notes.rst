@@ -99,3 +99,34 @@ A storage cap of only one side drawn 1 um by 1 um raised the noise estimate at t
 the 350 uV limit, so the noise row does not catch that slip alone. The planted fault has both
 storage caps drawn that way and reads 485 uV. The noise deck measures both storage nodes, so a
 single small cap shows in its terms.
+
+Drawn core
+----------
+
+The failures below were met while sar_core was drawn and its extraction put into the column's
+benches.
+
+- The comparator's layout script placed its MIM capacitors with Magic's generator, which raises w
+  and l to 2 um. The storage-cap fault (both caps 1 x 1 um) was then drawn as 2 x 2 um and read
+  282 uV at tt, under the 350 uV noise limit. The comparator's capacitors are now painted as the
+  generator draws them, at their own size, and the fault reads 399 uV. The painted cell first lost
+  its bottom-plate connection in the GDS, because a via3 region narrower than Magic's contact got no
+  cut. The via3 region now covers the whole strip.
+- The generator staggers the gate contacts of a multi-finger 0.15 um device even with ``topc 0``,
+  which left one finger's gate open. The branch's rh pfet is one 4 um finger. In the comparator a
+  much wider device than drawn now (the bias diode at 20 um, or pre1's loads at 10 um) still comes
+  out with an open finger gate, so a width change there must be checked by LVS.
+- ``load`` read back the previous run's .mag from the working folder and drew over it, and ``move``
+  on a selection skipped the device subcells. Each block's procedure now builds its cell fresh in
+  memory at its final position.
+- After the layout key landed, the noise deck printed k = 0.9250 against kr = 0.9322 at tt, 0.78 %
+  apart. vp kept the 20 fF estimate of its run from the bank to the comparator, while vn's run is
+  now inside the extraction. The estimate now covers only the run from the bank to the core's vp
+  port (5 fF), and k and kr agree within 0.2 % at all three corners.
+- The branch deck read 0.29 mV of difference between A and B on the extracted core without mismatch,
+  against 0.006 mV on the schematic. B was read in the second row, whose idle branch A had served the
+  first row with no sampled reset level, so A's top plate sat about 0.7 V above vcm. When rz pulled it
+  to vcm, the 2.25 fF from each top plate to vn through the rc switch moved vn by 0.3 mV. The deck now
+  reads A in the third row and B in the fourth and prints 0.015 mV at tt.
+- ``signoff sim`` runs of one bench at two corners at once share an output folder, and the second
+  stops with an error. Runs started together need their own ``--out``.
