@@ -20,8 +20,10 @@ all: rtl layout ramp
 setup:
 	bash .ci/setup
 
+# the ramp's own rows are judged by make test, where a row not yet built is on the pending list
 ramp: rtl layout
-	signoff sim $(CONFIG) ramp --corner tt -j 1
+	signoff sim $(CONFIG) ramp --corner tt -j 1 --out $(BUILD)/ramp_tt | tee $(BUILD)/ramp_tt.log
+	grep -q '^ramp tt: code_row1=' $(BUILD)/ramp_tt.log
 
 unit-test:
 	$(PYTHON) -m pytest -q tests

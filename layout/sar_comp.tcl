@@ -108,6 +108,8 @@ proc sar_comp_mirror {} {
 # Stack from the top edge down. A row gives its centre devices from left to right and
 # its left half from the axis outwards, each with the side its gates leave on. A channel
 # gives the tracks for connections from above, then those for connections from below.
+# Two nets on one track lie left and right of the axis, and a mirrored pair listed again
+# in the opposite order changes tracks at the axis.
 proc sar_comp_floorplan {} {
     return {
         rail    avdd
@@ -115,20 +117,20 @@ proc sar_comp_floorplan {} {
         row     a  pfet {} {knp up l1a up aipdp up aipp up}
         channel c1 {{vp vn} vcm {i2n i2p} {o1n o1p}} {{vp vn} vcm {i2n i2p}}
         row     b  nfet {} {p1a up dcb up knn down aipdn down aipn down}
-        channel c2 {azi_t azi_d azs_t o1n o1p tail1} {}
+        channel c2 {azi_t azi_d azs_t {o1n o1p} {o1p o1n} tail1} {}
         row     t  nfet {bias up} {t1a down t1b down t1c down}
         channel c3 {ibias} {}
         band
         channel c4 {} {{i2n i2p} ibias}
         row     p2 nfet {t2b up} {p2b up t2a up}
-        channel c5 {tail2 o2p o2n} {o2p o2n clk_b outa outb}
+        channel c5 {tail2 {o2p o2n}} {{outa outb} {outb outa} clk_b}
         row     l1 pfet {sat up} {sia up spa up l2b down iapa up}
-        channel c6 {ts {da db} outa outb {ia ib}} {outa outb {ia ib}}
+        channel c6 {ts {da db} {outa outb} {ia ib}} {{outa outb} {ia ib}}
         row     l2 nfet {} {sna down sra down src down iana down}
-        channel c7 {outa outb clk_b} {clk_b {azi_b azs_b} {azi_t azs_t} {azi_d dout} {q latch_b} {qb latch_t}}
+        channel c7 {{outa outb} {outb outa} clk_b} {clk_b {azi_b azs_b} {azi_t azs_t} {azi_d dout} {q latch_b} {qb latch_t}}
         row     d1 pfet {azi1p down azi2p down azi3p down bpa down bpb down bpc down qpb down
                          qpa down dop down lat1p down lat2p down lat3p down azs1p down azs2p down} {}
-        channel c8 {} {{azi azs} {azi_t latch} {azi_b latch_b} {ia latch_t} {q azs_b} qb ib}
+        channel c8 {} {{azi azs} {azi_t latch} {azi_b latch_b} latch_t {q azs_b} qb {ia ib}}
         row     d2 nfet {azi1n up azi2n up azi3n up bna up bnb up bnc up qnb up
                          qna up don up lat1n up lat2n up lat3n up azs1n up azs2n up} {}
         channel c9 {{azi_b azs_b} {azi_t azs_t} {azi_d ibias} {bm1 q} {bm2 latch_b} {qm latch_t}
@@ -150,13 +152,19 @@ proc sar_comp_band {} {
 # met4 trunks, outside the core or beside a device
 proc sar_comp_trunks {} {
     return {
-        azi_b left   azi_t left   azi_d left   o1n left
-        azs_b right  azs_t right  ibias right  o1p right
+        azi_b left   azs_b right  azi_t left   azs_t right  azi_d left   ibias right
+        o1n {west l1a 0.5}  o1p {east l1b 0.5}
         outa {west iapa 1.6}  ia {west iapa 2.4}
         outb {east iapb 1.6}  ib {east iapb 2.4}
         q {east qnb 0.5}  qb {east bnc 0.5}  dout {east don 0.5}
         latch_b {east lat1n 0.5}  latch_t {east lat2n 0.5}  clk_b {east lat3n 0.5}
     }
+}
+
+# Trunks of single nets that pass the mirrored pairs get a twin on the other side of the
+# axis, so that both halves of a pair see the same met4.
+proc sar_comp_twinned {} {
+    return {azi_b azs_b azi_t azs_t azi_d ibias clk_b}
 }
 
 # pins in port order
@@ -304,7 +312,7 @@ proc sar_comp_check {} {
             lassign [lindex $runs $i] x low high net half
             for {set j [expr {$i + 1}]} {$j < [llength $runs]} {incr j} {
                 lassign [lindex $runs $j] other_x other_low other_high other_net other_half
-                if {$other_x - $x >= 1.0} break
+                if {$other_x - $x >= 2.0} break
                 if {$other_x - $x < $half + $other_half + $space - 0.001 && $net ne $other_net &&
                     $other_low < $high + $space && $low < $other_high + $space} {
                     lappend clashes "$layer $net/$other_net at x $x $other_x"
@@ -317,12 +325,19 @@ proc sar_comp_check {} {
     }
 }
 
+# level of a track at x, which differs between the halves where a pair changes tracks
+proc sar_comp_level {channel net side x} {
+    global sar_comp
+    lassign $sar_comp(track,$channel,$net,$side) left right
+    return [expr {$x < 0 ? $left : $right}]
+}
+
 # a connection takes the track on its own side of the channel where there is one
-proc sar_comp_track {channel net side} {
+proc sar_comp_track {channel net side x} {
     global sar_comp
     foreach key [list $side [expr {$side eq "above" ? "below" : "above"}]] {
         if {[info exists sar_comp(track,$channel,$net,$key)]} {
-            return [list $key $sar_comp(track,$channel,$net,$key)]
+            return [list $key [sar_comp_level $channel $net $key $x]]
         }
     }
     error "sar_comp: no track for $net in $channel"
@@ -402,14 +417,14 @@ proc sar_comp_mos {name x y sign gate_side row} {
 }
 
 # tap strip out to a spine
-proc sar_comp_strip {type y x0 x1 reach} {
+proc sar_comp_strip {type y x0 x1 reaches} {
     set tap [expr {$type eq "nfet" ? "psd" : "nsd"}]
     set contact [expr {$type eq "nfet" ? "psc" : "nsc"}]
     sar_comp_paint $tap [expr {$x0 - 0.2}] [expr {$y - 0.085}] [expr {$x1 + 0.2}] [expr {$y + 0.085}]
     sar_comp_paint $contact $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
     sar_comp_paint li [expr {$x0 - 0.1}] [expr {$y - 0.085}] [expr {$x1 + 0.1}] [expr {$y + 0.085}]
-    sar_comp_paint m1 [expr {min($x0, $reach) - 0.2}] [expr {$y - 0.25}] \
-        [expr {max($x1, $reach) + 0.2}] [expr {$y + 0.25}]
+    sar_comp_paint m1 [expr {min($x0, [tcl::mathfunc::min {*}$reaches]) - 0.2}] [expr {$y - 0.25}] \
+        [expr {max($x1, [tcl::mathfunc::max {*}$reaches]) + 0.2}] [expr {$y + 0.25}]
     sar_comp_paint mcon [expr {$x0 + 0.1}] [expr {$y - 0.085}] [expr {$x1 - 0.1}] [expr {$y + 0.085}]
 }
 
@@ -420,12 +435,30 @@ proc sar_comp_draw {} {
     set sar_comp(dy) 0.0
     units microns
     set pitch 0.7
+    set crossing 0.45
+
+    # The bandwidth caps stand further apart than their rule needs, because the bottom plate
+    # of one faces both plates of the other.
+    set stack 2.8
 
     foreach {name model width length drain gate source} [sar_comp_devices] {
         set sar_comp(device,$name) [list $model $width $length $drain $gate $source]
     }
     foreach {left right} [sar_comp_mirror] {
         set sar_comp(partner,$left) $right
+    }
+
+    # net pairs, from the mirrored devices
+    foreach {left right} [sar_comp_mirror] {
+        foreach left_net [lrange $sar_comp(device,$left) 3 5] right_net [lrange $sar_comp(device,$right) 3 5] {
+            if {$left_net eq $right_net} continue
+            foreach {net other} [list $left_net $right_net $right_net $left_net] {
+                if {[info exists sar_comp(pair,$net)] && $sar_comp(pair,$net) ne $other} {
+                    error "sar_comp: $net mirrors both $sar_comp(pair,$net) and $other"
+                }
+                set sar_comp(pair,$net) $other
+            }
+        }
     }
 
     # fresh cell, ignoring any on disk
@@ -463,10 +496,20 @@ proc sar_comp_draw {} {
                 set count 0
                 foreach side {above below} tracks [list $upper $lower] {
                     foreach track $tracks {
-                        foreach net $track {
-                            set sar_comp(track,$channel,$net,$side) [expr {$y - 0.8 - $count * $pitch}]
+                        set level [expr {$y - 0.8 - $count * $pitch}]
+                        foreach net $track half {0 1} {
+                            if {$net eq ""} break
+                            set key track,$channel,$net,$side
+                            if {[llength $track] == 1 || ![info exists sar_comp($key)]} {
+                                set sar_comp($key) [list $level $level]
+                            } else {
+                                lset sar_comp($key) $half $level
+                            }
                         }
-                        lappend sar_comp(tracks,$channel) [list $side $track]
+                        if {[llength $track] == 1} {
+                            set sar_comp(lone,$channel,$track,$side) 1
+                        }
+                        lappend sar_comp(tracks,$channel) [list $side $track $level]
                         incr count
                     }
                 }
@@ -496,7 +539,7 @@ proc sar_comp_draw {} {
             }
             band {
                 set sar_comp(band,top) $y
-                set column [expr {[lindex $sar_comp(size,cbw1) 1] + 1.4 + [lindex $sar_comp(size,cbw) 1]}]
+                set column [expr {[lindex $sar_comp(size,cbw1) 1] + $stack + [lindex $sar_comp(size,cbw) 1]}]
                 set y [expr {$y - max($column, [lindex $sar_comp(size,csn) 1]) - 2.8}]
                 set sar_comp(band,bottom) $y
                 set previous {}
@@ -554,25 +597,28 @@ proc sar_comp_draw {} {
     lassign $sar_comp(size,csn) width3 height3
     set top [expr {$sar_comp(band,top) - 1.4}]
     set middle [expr {($sar_comp(band,top) + $sar_comp(band,bottom) - $height3) / 2.0}]
-    set inner [expr {max($width1, $width2) / 2.0 + 1.4}]
-    set sar_comp(cap,cbw1) [list [expr {-$width1 / 2.0}] [expr {$top - $height1}] 1]
-    set sar_comp(cap,cbw) [list [expr {-$width2 / 2.0}] [expr {$top - $height1 - 1.4 - $height2}] 1]
+
+    # The middle caps sit 0.22 um left of the axis, so that a top plate stub 0.7 um inside
+    # the plate lands opposite the strip.
+    set inner [expr {(max($width1, $width2) + 0.44) / 2.0 + 1.4}]
+    set sar_comp(cap,cbw1) [list [expr {-($width1 + 0.44) / 2.0}] [expr {$top - $height1}] 1]
+    set sar_comp(cap,cbw) [list [expr {-($width2 + 0.44) / 2.0}] [expr {$top - $height1 - $stack - $height2}] 1]
     set sar_comp(cap,csn) [list [expr {-$inner - $width3}] $middle 1]
     set sar_comp(cap,csp) [list $inner $middle -1]
     set core [expr {max($core, $inner + $width3)}]
 
     # trunk columns and offset
-    array set columns {left 0 right 0}
+    set columns 0
     foreach {net where} [sar_comp_trunks] {
         if {$where eq "left" || $where eq "right"} {
             set sign [expr {$where eq "left" ? -1 : 1}]
-            set sar_comp(trunk,$net) [sar_comp_grid [expr {$sign * ($core + 1.0 + $columns($where) * $pitch)}]]
-            incr columns($where)
+            set sar_comp(trunk,$net) [sar_comp_grid [expr {$sign * ($core + 1.0 + $columns * $pitch)}]]
+            incr columns
         } else {
             set sar_comp(trunk,$net) [sar_comp_beside $where]
         }
     }
-    set edge [sar_comp_grid [expr {$core + 2.6 + max($columns(left), $columns(right)) * $pitch}]]
+    set edge [sar_comp_grid [expr {$core + 2.6 + $columns * $pitch}]]
     set sar_comp(dx) $edge
     set sar_comp(dy) [expr {-$bottom_edge}]
 
@@ -590,9 +636,13 @@ proc sar_comp_draw {} {
             set x0 [expr {min($x0, $x - [lindex $sar_comp(size,$name) 0] / 2.0)}]
             set x1 [expr {max($x1, $x + [lindex $sar_comp(size,$name) 0] / 2.0)}]
         }
+
+        # Each strip runs to its spine and as far out on the other side, short of the other
+        # spine, so that runs beside the rows cross it on both halves.
         set reach [expr {$type eq "nfet" ? -$edge + 0.5 : $edge - 0.5}]
+        set reaches [list $reach [expr {$reach < 0 ? $edge - 1.5 : -$edge + 1.5}]]
         foreach strip {top bottom} {
-            sar_comp_strip $type $sar_comp(strip,$row,$strip) [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $reach
+            sar_comp_strip $type $sar_comp(strip,$row,$strip) [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $reaches
         }
         if {$type eq "pfet"} {
             sar_comp_paint nwell [expr {$x0 - 0.8}] [expr {$sar_comp(strip,$row,bottom) - 0.5}] \
@@ -616,6 +666,9 @@ proc sar_comp_draw {} {
             set plate [expr {2 * $x0 + $size_x - $plate}]
             set strip [expr {2 * $x0 + $size_x - $strip}]
         }
+        if {$x0 < 0 && $x0 + $size_x > 0} {
+            set plate [expr {-$strip}]
+        }
         foreach {net x channels inside_top inside_bottom} [list \
                 $top $plate $top_channels [expr {$y0 + $length - 0.6}] [expr {$y0 + 1.0}] \
                 $bottom $strip $bottom_channels [expr {$y0 + $size_y - 0.6}] [expr {$y0 + 0.6}]] {
@@ -623,7 +676,7 @@ proc sar_comp_draw {} {
                 set levels {}
                 foreach side {above below} {
                     if {[info exists sar_comp(track,$channel,$net,$side)]} {
-                        set level $sar_comp(track,$channel,$net,$side)
+                        set level [sar_comp_level $channel $net $side $x]
                         lappend levels $level
                         sar_comp_via via3 $x $level
                         lappend sar_comp(span,$channel,$net,$side) $x
@@ -644,7 +697,7 @@ proc sar_comp_draw {} {
         set levels {}
         foreach side {above below} {
             if {[info exists sar_comp(track,$channel,$net,$side)]} {
-                set level $sar_comp(track,$channel,$net,$side)
+                set level [sar_comp_level $channel $net $side $x]
                 lappend levels $level
                 sar_comp_via via2 $x $level
                 lappend sar_comp(span,$channel,$net,$side) $x
@@ -666,29 +719,40 @@ proc sar_comp_draw {} {
     foreach stub $sar_comp(stubs) {
         lassign $stub channel net x y
         set from [expr {$y > $sar_comp(top,$channel) ? "above" : "below"}]
-        lassign [sar_comp_track $channel $net $from] side level
+        lassign [sar_comp_track $channel $net $from $x] side level
         sar_comp_run m2 $net $x $y $level 0.13
         sar_comp_via via2 $x $level
         lappend sar_comp(span,$channel,$net,$side) $x
     }
 
-    # trunks
+    # trunks, and twins that join the tracks a net has to itself
     foreach {net where} [sar_comp_trunks] {
         set x $sar_comp(trunk,$net)
+        set twin [expr {$net in [sar_comp_twinned]}]
         set levels {}
+        set joints 0
         foreach channel $sar_comp(channels) {
             foreach side {above below} {
-                if {[info exists sar_comp(track,$channel,$net,$side)]} {
-                    set level $sar_comp(track,$channel,$net,$side)
-                    lappend levels $level
-                    sar_comp_via via3 $x $level
-                    lappend sar_comp(span,$channel,$net,$side) $x
-                    set sar_comp(joined,$channel,$net) 1
+                if {![info exists sar_comp(track,$channel,$net,$side)]} continue
+                set level [sar_comp_level $channel $net $side $x]
+                lappend levels $level
+                sar_comp_via via3 $x $level
+                lappend sar_comp(span,$channel,$net,$side) $x
+                set sar_comp(joined,$channel,$net) 1
+                if {$twin && [info exists sar_comp(lone,$channel,$net,$side)]} {
+                    sar_comp_via via3 [expr {-$x}] $level
+                    lappend sar_comp(span,$channel,$net,$side) [expr {-$x}]
+                    incr joints
                 }
             }
         }
+        if {$twin && $joints == 0} {
+            error "sar_comp: the twin of $net joins no track"
+        }
         set levels [lsort -real $levels]
-        sar_comp_run m4 $net $x [expr {[lindex $levels 0] - 0.2}] [expr {[lindex $levels end] + 0.2}] 0.2
+        foreach position [expr {$twin ? [list $x [expr {-$x}]] : [list $x]}] {
+            sar_comp_run m4 $net $position [expr {[lindex $levels 0] - 0.2}] [expr {[lindex $levels end] + 0.2}] 0.2
+        }
     }
 
     # jumpers between track pairs
@@ -699,8 +763,8 @@ proc sar_comp_draw {} {
             if {[info exists sar_comp(joined,$channel,$net)]} continue
             set xs [lsort -real [concat $sar_comp(span,$channel,$net,above) $sar_comp(span,$channel,$net,below)]]
             set x [expr {[lindex $xs 0] + [lindex $xs end] < 0 ? [lindex $xs 0] - 0.6 : [lindex $xs end] + 0.6}]
-            set above $sar_comp(track,$channel,$net,above)
-            set below $sar_comp(track,$channel,$net,below)
+            set above [sar_comp_level $channel $net above $x]
+            set below [sar_comp_level $channel $net below $x]
             sar_comp_run m2 $net $x $above $below 0.14
             foreach side {above below} level [list $above $below] {
                 sar_comp_via via2 $x $level
@@ -708,27 +772,69 @@ proc sar_comp_draw {} {
             }
         }
     }
+
+    # Pairs that change tracks cross at the axis, the net that steps down on a met2 plate
+    # and its partner on a met4 plate over it, so that their met3 stays mirrored.
+    foreach key [array names sar_comp track,*] {
+        lassign [split $key ,] unused channel net side
+        lassign $sar_comp($key) left right
+        if {$left == $right} continue
+        if {$left > $right} {
+            sar_comp_via via2 -$crossing $left
+            sar_comp_via via2 $crossing $right
+            sar_comp_run m2 $net 0.0 $right $left [expr {$crossing + 0.14}]
+        } else {
+            sar_comp_via via3 -$crossing $left
+            sar_comp_via via3 $crossing $right
+            sar_comp_run m4 $net 0.0 $left $right [expr {$crossing + 0.2}]
+        }
+    }
     sar_comp_check
 
-    # tracks
+    # tracks, each the mirror image of its pair's, or of its own where it is alone
     foreach channel $sar_comp(channels) {
         foreach entry $sar_comp(tracks,$channel) {
-            lassign $entry side track
+            lassign $entry side track level
             set segments {}
             foreach net $track {
                 if {![info exists sar_comp(span,$channel,$net,$side)]} {
                     error "sar_comp: track $net in $channel ($side) is unused"
                 }
-                set xs [lsort -real $sar_comp(span,$channel,$net,$side)]
-                set x0 [expr {[lindex $xs 0] - 0.3}]
-                set x1 [expr {max([lindex $xs end] + 0.3, $x0 + 0.7)}]
+                set xs $sar_comp(span,$channel,$net,$side)
+                set image {}
+                if {[llength $track] == 1} {
+                    set image $xs
+                } elseif {[info exists sar_comp(pair,$net)] &&
+                          [info exists sar_comp(span,$channel,$sar_comp(pair,$net),$side)]} {
+                    set image $sar_comp(span,$channel,$sar_comp(pair,$net),$side)
+                }
+                foreach x $image {
+                    lappend xs [expr {-$x}]
+                }
+                lassign $sar_comp(track,$channel,$net,$side) left right
+                set ends {}
+                if {$left != $right} {
+                    set half [expr {$level == $left ? -1 : 1}]
+                    set inner [expr {$half * $crossing}]
+                    set ends [list [expr {$inner - 0.25}] [expr {$inner + 0.25}]]
+                    set kept {}
+                    foreach x $xs {
+                        if {$x * $half > 0} {lappend kept $x}
+                    }
+                    set xs $kept
+                }
+                foreach x $xs {
+                    lappend ends [expr {$x - 0.3}] [expr {$x + 0.3}]
+                }
+                set ends [lsort -real $ends]
+                set x0 [lindex $ends 0]
+                set x1 [expr {max([lindex $ends end], $x0 + 0.7)}]
                 foreach {other start end} $segments {
                     if {$x0 < $end + 0.3 && $x1 > $start - 0.3} {
                         error "sar_comp: $net and $other overlap on a track of $channel"
                     }
                 }
                 lappend segments $net $x0 $x1
-                set level $sar_comp(track,$channel,$net,$side)
                 sar_comp_paint m3 $x0 [expr {$level - 0.2}] $x1 [expr {$level + 0.2}]
             }
         }
