@@ -63,8 +63,9 @@ Comparator
   cap no longer loads pre1. A 102 fF MIM across pre1's outputs bounds the bandwidth, and the term now
   reads about 108 uV.
 - The decision bench's offset calibration was off by 20 mV, because the injection on vn while the
-  branch plate floats is mostly undone once the plate is driven. The bench now drives the plate before
-  it measures the residue.
+  branch plate floats is mostly undone once the plate is driven. The bench then drove the plate
+  before it measured the residue. It now runs the real branches through sar_core and reads the
+  residue at each latch edge.
 
 Drivers and bank
 ----------------
@@ -130,3 +131,8 @@ benches.
   reads A in the third row and B in the fourth and prints 0.015 mV at tt.
 - ``signoff sim`` runs of one bench at two corners at once share an output folder, and the second
   stops with an error. Runs started together need their own ``--out``.
+- The first drawn comparator decided small inputs wrongly on the extracted core (comp_decision at
+  tt, 7 of 10 trials right), although pre2's output had the right sign by up to 14 mV. clk_b ran
+  beside o2n and outb but not beside o2p and outa, so every latch edge kicked the pair apart. The
+  mirrored nets now share track levels and cross at the comparator's axis, the switching nets have
+  mirrored twin trunks, and all ten trials are right at the three corners.

@@ -1,13 +1,19 @@
 Design review
 =============
 
-The plan was read for faults before any circuit was drawn, by working concrete cases through it by
-hand. A later reading of the plan and the specification added R9. The plan as changed by the first
+The plan was read for faults three times before any circuit was drawn. Each reading took the
+specification and the plan alone, hunted one kind of fault (ordinary operation, limits and mode
+changes, budgets) and worked concrete cases by calculation, with no simulation run. They gave R1 to
+R8. A later reading of the plan and the specification gave R9. The plan as changed by the first
 circuit (the row schedule in cycles, the frame-gap rule, the rc copies on vp, the switch devices and
-the benches) was read again in the same way, using the schematic results of that circuit, and added
-R10 to R15. Each finding is listed with the case
-that fails, its severity, the fix and the test or run that covers it. A finding whose part is not
-built yet names the part, and the part stands in ``signoff/pending``.
+the benches) was read again against the schematic results of that circuit, which gave R10 to R15.
+R16 to R24 come from the landed column: its netlists were read, the ramp's waveforms at tt were
+examined switch line by switch line, CI was run in a fresh clone, and further stimuli were run at the
+three corners and four crossings. R25 to R29 come from one more reading of the plan as changed by the
+drawn core, with the specification, the changed files and short decks of under a minute each, but
+no ramp, DRC or LVS run. Each finding is listed with the case that fails, its severity, the fix and
+the test or run that covers it. A finding whose part is not built yet names the part, and the part
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +60,8 @@ built yet names the part, and the part stands in ``signoff/pending``.
      - vn inside sar_core has no label, so the branch bench finds no node on the extracted core.
      - minor
      - vn is a port of sar_core and will be labelled in its layout.
-     - The branch deck probes ``v(vn)`` at the port. The label waits for the drawn core.
+     - vn is labelled on met2 in the top cell of the drawn core, LVS matches it, and the branch and
+       noise decks probe ``v(vn)`` on the extracted core (``signoff run signoff/sar_core.toml``).
    * - R6
      - A noise estimate of the comparing state plus kT/C misses pre1's auto-zero noise held on the
        storage caps, about 175 uV printed against 225 uV.
@@ -73,7 +80,8 @@ built yet names the part, and the part stands in ``signoff/pending``.
      - minor
      - The fine-decision budget holds at that crossing too, and the ramp runs there once before the
        corners are closed.
-     - Not run yet. The corner work lists it.
+     - The ramp ran once at ss, 1.7 V, 85 C on the extracted core (``make crossings-ramp``), with
+       the block benches at every crossing. The figures are in ``doc/crossings.rst``.
    * - R9
      - A sensor pauses between frames. The idle branch then holds the last row's PGA level, the
        next frame's first reset level is never sampled, and the first row after the pause converts
@@ -87,9 +95,8 @@ built yet names the part, and the part stands in ``signoff/pending``.
      - The ramp takes 22 to 23 minutes of one thread at each corner (schematic, tt, ss_cold and
        ff_hot), 2.3 times its 10 minute budget, and sets the critical path of CI.
      - major
-     - Not fixed. The step is held at 0.5 ns, because a 2 ns step ran longer. The measured time is
-       given in the README. Splitting the ramp into parallel decks or trimming its transient is left
-       for the corner work.
+     - Not fixed in the first circuit. On the extracted core the ramp takes 7 to 10 minutes of one
+       thread a corner, within the budget, and the README gives the time of the run it names.
      - The ramp's own run time, printed by signoff.
    * - R11
      - The noise deck referred pre1's auto-zero noise, the storage-cap kT/C and the latch term to vp
@@ -119,5 +126,117 @@ built yet names the part, and the part stands in ``signoff/pending``.
        over corners is 5.8 LSB. The nfet dummies of the azi switches are gated one inverter earlier
        than the main nfets, so their charge cancellation is incomplete.
      - minor
-     - Not fixed in the first circuit. The gating of the dummies is for the corner work.
-     - The ramp's ``code_err_lsb`` at ff_hot.
+     - The nfet dummies are gated by azi_d, one inverter after azi_t (R16).
+     - The ramp's ``code_err_lsb`` and ``code_offset_lsb`` at every corner.
+   * - R16
+     - Opening azi stepped vp by +1.3 mV on 2.3 pF and vn by -9.6 mV on 0.30 pF (ramp at tt). Once rh
+       drove the branch plate, about +2.5 mV stayed between the inputs, a mean code offset of
+       +2.6 LSB at tt, -0.1 at ss_cold and +5.7 at ff_hot.
+     - major (margin)
+     - @R16FIX@
+     - The ramp prints ``code_offset_lsb`` at every corner on the extracted core.
+   * - R17
+     - After a -231 mV trial the comparator needed 30 ns from the DAC step to give +0.57 mV the right
+       sign at tt, and held +10 mV at the latch.
+     - minor (margin)
+     - comp_decision runs the comparator through the real branches and prints ``margin_mv``, pre2's
+       output at the latch for +-0.25 LSB trials that follow a full-scale trial of the other sign.
+     - ``make crossings`` at every crossing, and comp_decision at the three corners, on the extracted
+       core (``doc/crossings.rst``).
+   * - R18
+     - dac_settle, comp_decision and logic_smoke loaded the kit from a fixed path at tt, and
+       comp_decision stood an ideal switch in for the branch's rh switch.
+     - major
+     - The three benches are plain decks that ``signoff sim`` runs at any corner, listed in
+       ``benches/crossings.toml`` with the crossing corners, outside ``signoff/``. comp_decision places
+       sar_core with both real branches.
+     - ``make crossings``.
+   * - R19
+     - The noise deck probed nodes inside sar_core through sar_column, which do not exist on the
+       extracted core, so the met noise row would fail at every corner.
+     - serious
+     - The noise deck places sar_drv, sar_sample, sar_cdac and sar_core itself.
+     - The noise row on the extracted core at every corner.
+   * - R20
+     - The storage-cap fault patched only sar_comp's schematic, which no simulation reaches once the
+       core is drawn.
+     - serious
+     - The fault patches the layout script and the schematic together, with ``build = "make
+       layout"``.
+     - The faults check of ``signoff/daubranch_sar.toml`` (see R27).
+   * - R21
+     - A model ramp from code 0 to 1023 loses T1023 with an offset of -0.3 LSB and T1 with +1 LSB.
+     - major
+     - The model's input runs from -20 mV to 1.02 V, and the bench fails when an end transition is
+       missing.
+     - Not built yet, with the model.
+   * - R22
+     - With noise off, 8 steps an LSB put every transition on a 0.125 LSB grid, so every sample
+       prints the same DNL and INL.
+     - major
+     - Every transition is solved in the model to 1/64 LSB.
+     - Not built yet, with the model.
+   * - R23
+     - Separate decks of one sample draw different mismatch, and a bisection of whole rows costs
+       about 21 rows a sample.
+     - major
+     - One ngspice run a sample, with a staircase on one bank plate for each branch's offset.
+     - Not built yet, with the model.
+   * - R24
+     - A redundant via left out of the layout changes neither LVS nor a capacitance-only extraction.
+     - minor
+     - The layout fault sends branch B's gate straps onto branch A's tracks, which opens B's switch
+       ports.
+     - The faults check of ``signoff/sar_core.toml``, caught by LVS.
+   * - R25
+     - The branch deck read B in the second row, whose idle branch A had served the first row with
+       no sampled reset level. The 2.25 fF from A's top plate to vn through rc coupled A's step at rz
+       onto vn, and the extracted core read 0.29 mV between the branches without mismatch, against
+       about 0.01 mV of its own.
+     - major
+     - The deck reads A in the third row and B in the fourth, both after a served row of the other
+       branch.
+     - ``branch_core`` in ``signoff/sar_core.toml`` and ``branch_diff`` in the column.
+   * - R26
+     - sar_ctrl closes the idle branch's rz at cycle 13, one cycle before the first coarse latch, so
+       vn steps by about 0.7e-3 times the idle top plate's distance from vcm. In the extracted ramp at
+       tt the first valid row, whose idle branch served the flagged row, sits 0.9 LSB off the others.
+       After a frame gap the estimate is up to 0.9 LSB on the first valid row, which a model taking
+       steady-state offsets does not carry.
+     - minor
+     - Not fixed. Closing the idle rz during S, while azi holds vn, would remove it, and only rs needs
+       to wait for the PGA's reset level. The change touches sar_ctrl, its tests and the row schedule,
+       so it is left for the work on the model and the logic bench.
+     - The ramp's first valid row (``code_row1``).
+   * - R27
+     - The comparator's layout script drew its MIM capacitors with Magic's generator, which raises w
+       and l to 2 um. The storage-cap fault then drew 2 x 2 um caps, the extracted core read 282 uV at
+       tt, and the noise row did not catch it.
+     - major
+     - The comparator's capacitors are painted as the generator draws them, at their own size. The
+       fault reads 399 uV at tt.
+     - The faults check of ``signoff/daubranch_sar.toml``.
+   * - R28
+     - Every reset level of one branch lay above vr4 and every one of the other below it, so a 1 mV
+       offset between the branches fitted as a 3.5 % error in kr and left a 0.31 mV residual.
+     - minor
+     - The ramp gives each branch reset levels on both sides of vr4.
+     - The ramp's ``vn_fit_mv`` and ``fit_err_lsb``.
+   * - R29
+     - On the extracted core the mean code offset read -3.1 LSB at tt and -4.7 LSB at ss_cold,
+       outside the +-2 LSB aim of R16, and the azi_d change had only been run on a netlist with no
+       wire loads.
+     - minor (margin)
+     - The dummy widths were tried on the extracted core at the three corners (R16).
+     - The ramp's ``code_offset_lsb``.
+   * - R30
+     - On the extracted core comp_decision at tt decided trials of +1, +0.25 and +0.25 LSB low, with
+       pre2's output at +14.3, +2.9 and +2.8 mV at the latch. In the comparator's layout clk_b coupled
+       0.94 fF onto o2n and none onto o2p, and 3.88 fF onto outb against 1.16 fF onto outa, so every
+       decision kicked o2 by about 14 mV.
+     - major
+     - The mirrored nets of the comparator share track levels and cross at its axis, and every
+       net that switches during a decision has a mirrored twin trunk. clk_b now couples 0.284 and
+       0.290 fF onto o2p and o2n. comp_decision decides all ten trials right at tt, ss_cold and
+       ff_hot, with margin_mv 3.47, 3.66 and 3.38 mV.
+     - comp_decision at tt, ss_cold and ff_hot on the extracted core.

@@ -26,9 +26,12 @@ edge.
    * - Part
      - Placement
    * - Comparator
-     - 46.2 x 106.9 um at the bottom. pre1, pre2, the StrongARM, the storage clamps and the input
+     - 49.4 x 104.8 um at the bottom. pre1, pre2, the StrongARM, the storage clamps and the input
        switches with their dummies are mirrored pairs about the comparator's own axis, which lies
        12.8 um left of the vn axis. The storage and bandwidth capacitors sit between the halves.
+       The two nets of each mirrored pair share a track level, cross at the axis where they must,
+       and every net that switches during a decision (clk_b, the azi and azs lines) has a mirrored
+       twin trunk, so both halves see the same couplings.
    * - Branch control tracks
      - 19 horizontal met3 tracks between the comparator and the branches (vin, vr4, vcm and the
        eight gate lines of each branch), reached by met2 stubs from the branch pins.
@@ -67,10 +70,10 @@ the coupling capacitors on each net.
      - Wiring
      - Largest parts
    * - vp
-     - 30.2 fF
+     - 30.1 fF
      - 9.9 fF to vcm (input switches), 8.7 fF to avss
    * - vn
-     - 35.4 fF
+     - 35.2 fF
      - 11.4 fF to avss, 7.8 fF to vcm, 2.25 fF to each branch's top plate through rc
    * - Branch top plate
      - 158.6 fF
