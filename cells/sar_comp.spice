@@ -25,11 +25,11 @@ xlat3p clk_b latch_t avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xaipn vp azi_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same gate area as the pfet, balances its charge at tt
 xaipp vp azi_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ ron 1.4 kohm at vcm, ss_cold
 xaipdn vp azi_d vp avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ just under half, trims the residual step at tt
-xaipdp vp azi_t vp avdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.35 ad=2.755 as=2.755 pd=19.58 ps=19.58   $ above half, takes up the charge that vn keeps from its own switch once rh drives the branch
+xaipdp vp azi_t vp avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ half of the pfet switch
 xainn vn azi_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same as the vp switch
 xainp vn azi_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same as the vp switch
-xaindn vn azi_d vn avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ same as the vp dummy
-xaindp vn azi_t vn avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ half of the vn pfet switch
+xaindn vn azi_d vn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ wider than on vp, takes up the charge that vn keeps from its switch once rh drives the branch
+xaindp vn azi_t vn avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ same as the vp dummy
 
 * bias mirror
 xbias ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit device, 5 uA, vdsat under 0.2 V

@@ -22,10 +22,10 @@ proc sar_comp_devices {} {
         aipn    nfet_01v8_lvt  12    0.15  vp      azi_t    vcm
         aipp    pfet_01v8_lvt  12    0.35  vp      azi_b    vcm
         aipdn   nfet_01v8_lvt  5.75  0.15  vp      azi_d    vp
-        aipdp   pfet_01v8_lvt  9.5   0.35  vp      azi_t    vp
+        aipdp   pfet_01v8_lvt  6     0.35  vp      azi_t    vp
         ainn    nfet_01v8_lvt  12    0.15  vn      azi_t    vcm
         ainp    pfet_01v8_lvt  12    0.35  vn      azi_b    vcm
-        aindn   nfet_01v8_lvt  5.75  0.15  vn      azi_d    vn
+        aindn   nfet_01v8_lvt  10    0.15  vn      azi_d    vn
         aindp   pfet_01v8_lvt  6     0.35  vn      azi_t    vn
 
         bias    nfet_01v8      2     1     ibias   ibias    avss
