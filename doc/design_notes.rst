@@ -136,3 +136,9 @@ benches.
   beside o2n and outb but not beside o2p and outa, so every latch edge kicked the pair apart. The
   mirrored nets now share track levels and cross at the comparator's axis, the switching nets have
   mirrored twin trunks, and all ten trials are right at the three corners.
+- Widening vp's pfet azi dummy to 9.5 um brought the mean code offset within 1.2 LSB at the three
+  corners, but k and kr then lay 0.63 to 0.86 % apart, because that dummy is on in the comparing
+  state and loads vp with its channel. vn's nfet dummy was widened to 10 um instead, which moves the
+  offset the same way and loads vn, so k and kr agree within 0.25 %.
+- The comparator's script stops with a clash when vp's nfet azi dummy is drawn at 1.6 um, so that
+  width was not tried.

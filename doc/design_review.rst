@@ -80,8 +80,9 @@ stands in ``signoff/pending``.
      - minor
      - The fine-decision budget holds at that crossing too, and the ramp runs there once before the
        corners are closed.
-     - The ramp ran once at ss, 1.7 V, 85 C on the extracted core (``make crossings-ramp``), with
-       the block benches at every crossing. The figures are in ``doc/crossings.rst``.
+     - The ramp ran once at ss, 1.7 V, 85 C on the extracted core (``make crossings-ramp``): code
+       error 1.2 LSB, fit error 0.62 LSB, row period 1.1 us. The block benches ran at every crossing.
+       The figures are in ``doc/crossings.rst``.
    * - R9
      - A sensor pauses between frames. The idle branch then holds the last row's PGA level, the
        next frame's first reset level is never sampled, and the first row after the pause converts
@@ -95,8 +96,8 @@ stands in ``signoff/pending``.
      - The ramp takes 22 to 23 minutes of one thread at each corner (schematic, tt, ss_cold and
        ff_hot), 2.3 times its 10 minute budget, and sets the critical path of CI.
      - major
-     - Not fixed in the first circuit. On the extracted core the ramp takes 7 to 10 minutes of one
-       thread a corner, within the budget, and the README gives the time of the run it names.
+     - Not fixed in the first circuit. On the extracted core the ramp takes 7 to 9 minutes of one
+       thread a corner, within the budget (about 9 minutes in the CI run named in the README).
      - The ramp's own run time, printed by signoff.
    * - R11
      - The noise deck referred pre1's auto-zero noise, the storage-cap kT/C and the latch term to vp
@@ -133,7 +134,17 @@ stands in ``signoff/pending``.
        drove the branch plate, about +2.5 mV stayed between the inputs, a mean code offset of
        +2.6 LSB at tt, -0.1 at ss_cold and +5.7 at ff_hot.
      - major (margin)
-     - @R16FIX@
+     - The azi nfet dummies are gated by azi_d, one inverter after azi_t, so each closes only
+       once its node floats. On the extracted core the dummy widths were then tried at the three
+       corners (ramp, mean code offset at tt, ss_cold and ff_hot). With the first comparator layout:
+       as drawn -3.1, -4.7 and -1.5 LSB; vp's nfet dummy at 8.6 um -1.3 LSB at tt; vp's pfet dummy
+       at 4 um -1.7 LSB at tt; both -0.2, -3.3 and +2.7 LSB. With the comparator's couplings balanced
+       (R30): as drawn +2.6, +0.1 and +4.6 LSB; vp's nfet dummy at 8.6 um +3.9, +1.1 and +6.7; both
+       +5.2, +1.7 and +8.7; vp's pfet dummy at 8 um +1.1, -0.5 and +2.2, at 9.5 um +0.2, -1.2 and
+       +0.7 but k and kr then 0.63 to 0.86 % apart, because the wider dummy loads vp; vn's nfet
+       dummy at 8.6 um +0.7, -1.1 and +1.7; at 10 um -0.1, -1.5 and +0.6 LSB with k and kr 0.21 %
+       apart, which is kept. Every dummy trim scales with gate overdrive, so the spread between
+       ss_cold and ff_hot, about 2 LSB, is left.
      - The ramp prints ``code_offset_lsb`` at every corner on the extracted core.
    * - R17
      - After a -231 mV trial the comparator needed 30 ns from the DAC step to give +0.57 mV the right
@@ -141,8 +152,10 @@ stands in ``signoff/pending``.
      - minor (margin)
      - comp_decision runs the comparator through the real branches and prints ``margin_mv``, pre2's
        output at the latch for +-0.25 LSB trials that follow a full-scale trial of the other sign.
-     - ``make crossings`` at every crossing, and comp_decision at the three corners, on the extracted
-       core (``doc/crossings.rst``).
+     - comp_decision on the extracted core (``doc/crossings.rst``): margin_mv 3.34, 3.65 and 3.26 mV
+       at tt, ss_cold and ff_hot, and positive at every crossing but ff, 1.7 V, 85 C, where two low-Vt
+       pfets on vp leak during a full-scale trial and it reads -3.0 mV. That case stands in
+       ``signoff/pending``.
    * - R18
      - dac_settle, comp_decision and logic_smoke loaded the kit from a fixed path at tt, and
        comp_decision stood an ideal switch in for the branch's rh switch.

@@ -59,8 +59,8 @@ Extraction
 ----------
 
 Magic extracts capacitance only. The figures below come from ``signoff extract
-signoff/sar_core.toml sar_core`` on the layout drawn by the script as committed, and are totals of
-the coupling capacitors on each net.
+signoff/sar_core.toml sar_core`` on the layout drawn by the script at commit 9540b5a, and are totals
+of the coupling capacitors on each net.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ the coupling capacitors on each net.
      - 30.1 fF
      - 9.9 fF to vcm (input switches), 8.7 fF to avss
    * - vn
-     - 35.2 fF
+     - 35.1 fF
      - 11.4 fF to avss, 7.8 fF to vcm, 2.25 fF to each branch's top plate through rc
    * - Branch top plate
      - 158.6 fF

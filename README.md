@@ -23,76 +23,111 @@ the signal level over a 1.0 V span.
 
 ## Results
 
-Schematic simulation of the whole column, since no layout is drawn yet. The limits are the
-specification's.
+The limits are the specification's. Each row has one line a view: the schematic with estimated wire
+loads, before the core was drawn, and the drawn core's extraction with the rest of the column as
+schematics.
 
-| Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner | Source |
+| Row | Limit | View | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
-| Code error on the 8-level ramp (function_tt, function) | 16 LSB | 2.8 LSB | 0.5 LSB | 6.3 LSB | 9.7 LSB | schematic |
-| Row period (row_period) | 1.2 us | 1.1 us | 1.1 us | 1.1 us | 0.1 us | schematic |
-| Row period, stretch (row_period_stretch) | 0.9 us | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us | schematic |
-| Fit error on 8 levels, alternating branches (ramp_fit) | 1.5 LSB | 0.25 LSB | 0.52 LSB | 0.62 LSB | 0.88 LSB | schematic |
-| Analog supply current (idd) | 120 uA | 52.0 uA | | | 68 uA | schematic |
-| Branch A minus B, mean +- 3 sigma of 30 samples (branch_diff) | +-2 mV | -0.072 to 0.068 mV | -0.040 to 0.037 mV | -0.092 to 0.092 mV | 1.91 mV | schematic |
-| Input-referred noise at 85 C, estimate (noise) | 350 uV | 190 uV | 182 uV | 202 uV | 148 uV | schematic, estimate |
-| Input-referred noise at 85 C, stretch (noise_stretch) | 250 uV | 190 uV | 182 uV | 202 uV | 48 uV | schematic, estimate |
-| Model against transistor codes (model_agree) | 1 LSB | | | | not built | model |
-| Model DNL, INL and missing codes at ss_cold | 0.8, 1.5 LSB, 0 | | | | not built | model |
-| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns | | | | not built | |
+| Code error on the 8-level ramp (function_tt, function) | 16 LSB | schematic | 2.8 LSB | 0.5 LSB | 6.3 LSB | 9.7 LSB |
+| | | extracted | 0.7 LSB | 1.7 LSB | 0.8 LSB | 14.3 LSB |
+| Mean code offset on the ramp (code_offset_lsb, no limit, aim +-2 LSB) | | schematic | +2.6 LSB | -0.1 LSB | +5.7 LSB | |
+| | | extracted | -0.1 LSB | -1.5 LSB | +0.6 LSB | |
+| Row period (row_period) | 1.2 us | schematic | 1.1 us | 1.1 us | 1.1 us | 0.1 us |
+| | | extracted | 1.1 us | 1.1 us | 1.1 us | 0.1 us |
+| Row period, stretch (row_period_stretch) | 0.9 us | schematic | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us |
+| | | extracted | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us |
+| Fit error on 8 levels, alternating branches (ramp_fit) | 1.5 LSB | schematic | 0.25 LSB | 0.52 LSB | 0.62 LSB | 0.88 LSB |
+| | | extracted | 0.62 LSB | 0.25 LSB | 0.25 LSB | 0.88 LSB |
+| Analog supply current (idd) | 120 uA | schematic | 52.0 uA | | | 68 uA |
+| | | extracted | 54.6 uA | | | 65 uA |
+| Branch A minus B, mean +- 3 sigma of 30 samples (branch_diff) | +-2 mV | schematic | -0.072 to 0.068 mV | -0.040 to 0.037 mV | -0.092 to 0.092 mV | 1.91 mV |
+| | | extracted | -0.093 to 0.123 mV | -0.051 to 0.085 mV | -0.150 to 0.183 mV | 1.82 mV |
+| Branch A minus B on the core alone, no mismatch (branch_core, the project's own) | +-0.5 mV | extracted | 0.014 mV | 0.017 mV | 0.012 mV | 0.48 mV |
+| Input-referred noise at 85 C, estimate (noise) | 350 uV | schematic | 190 uV | 182 uV | 202 uV | 148 uV |
+| | | extracted | 183 uV | 176 uV | 192 uV | 158 uV |
+| Input-referred noise at 85 C, stretch (noise_stretch) | 250 uV | schematic | 190 uV | 182 uV | 202 uV | 48 uV |
+| | | extracted | 183 uV | 176 uV | 192 uV | 58 uV |
+| Model against transistor codes (model_agree) | 1 LSB | model | | | | not built |
+| Model DNL, INL and missing codes at ss_cold | 0.8, 1.5 LSB, 0 | model | | | | not built |
+| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns | | | | | not built |
 
-Every figure comes from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
-`.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21, on the schematic netlists with estimated wire loads.
-The noise is an estimate from .noise in the comparing and auto-zero states plus kT/C, not a transient
-noise run. The ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4, 509.7, 514.2,
-765.5, 770.3 and 990.6) to 43, 256, 261, 512, 517, 768, 773 and 993, with the first row flagged and
-the branches swapping on every row. The ramp takes 22 to 23 minutes of one thread at each corner,
-against a budget of 10 minutes.
+The schematic lines come from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
+`.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21, on schematic netlists with
+estimated wire loads. The extracted lines come from `.ci/run` in a fresh clone of main at commit
+9540b5a on 2026-12-22 with an empty HOME (signoff 1.6c): `signoff run signoff/sar_core.toml` gave
+SIGNOFF PASS (DRC, LVS, branch_core and the layout fault) and `signoff run
+signoff/daubranch_sar.toml` SIGNOFF OPEN, with every failure on the pending list. The whole run took
+10 minutes on 8 cores, with the corner crossings running beside it, and each ramp about 9 minutes of
+one thread. In both views the noise is an estimate from .noise in the comparing and auto-zero states
+plus kT/C, not a transient noise run.
+
+In the extracted run the ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4,
+509.7, 514.2, 765.5, 770.3 and 990.6) to 41, 254, 258, 510, 514, 765, 770 and 990, with the first
+row flagged and the branches swapping on every row. The noise deck's bank and branch gains k and kr
+agree within 0.16 to 0.25 %. The storage-cap fault and the layout fault were both caught.
 
 The model rows, the logic bench and the flow are not built yet, and stand in `signoff/pending`
-with the other open items.
+with the other open items. The corner crossings are recorded in `doc/crossings.rst`. One case there,
+comp_decision at ff, 1.7 V, 85 C, is not met and is listed in `signoff/pending`.
 
 ## Blocks
 
-| Block | File | Contents |
-|---|---|---|
-| sar_sample | cells/sar_sample.spice | nine low-Vt transmission gates from vin to the bottom plates |
-| sar_cdac | cells/sar_cdac.spice | 128, 64, ..., 1 and one dummy unit of 8.4 fF cap_mim_m3_1, written by cells/gen_cdac.py |
-| sar_rstbr | cells/sar_rstbr.spice | 256 units and the rs, rh, rz and rc transmission gates |
-| sar_comp | cells/sar_comp.spice | azi switches, two diode-loaded preamplifiers with output offset storage, StrongARM and SR latch |
-| sar_drv | cells/sar_drv.spice | tap multiplexers, break-before-make reference gates, gate-pair drivers |
-| sar_core | cells/sar_core.spice | sar_comp, sar_rstbr A and B, and copies of the rc switches on vp |
-| sar_column | cells/sar_column.spice | the top level that benches include |
-| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation |
+| Block | File | Contents | View in the column's rows |
+|---|---|---|---|
+| sar_sample | cells/sar_sample.spice | nine low-Vt transmission gates from vin to the bottom plates | schematic |
+| sar_cdac | cells/sar_cdac.spice | 128, 64, ..., 1 and one dummy unit of 8.4 fF cap_mim_m3_1, written by cells/gen_cdac.py with the extracted branch array's loads | schematic |
+| sar_rstbr | cells/sar_rstbr.spice, layout/sar_rstbr.tcl | 256 units and the rs, rh, rz and rc transmission gates | extracted, inside sar_core |
+| sar_comp | cells/sar_comp.spice, layout/sar_comp.tcl | azi switches, two diode-loaded preamplifiers with output offset storage, StrongARM and SR latch | extracted, inside sar_core |
+| sar_drv | cells/sar_drv.spice | tap multiplexers, break-before-make reference gates, gate-pair drivers | schematic |
+| sar_core | cells/sar_core.spice, layout/sar_core.tcl | sar_comp, sar_rstbr A and B, and copies of the rc switches on vp | extracted |
+| sar_column | cells/sar_column.spice | the top level that benches include | |
+| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim |
 
 The row schedule, the ports and the budgets follow daubranch-sar architecture, sections Blocks and
-ports, One row and Budgets, with the changes listed as R9 to R15 in the design review table. The first
+ports, One row and Budgets, with the changes listed in the design review table. The first
 row after reset, and the first row after a pause of more than 8 spare cycles between rows, are
 flagged invalid, because the idle branch then holds no reset level or a stale one. A frame that
 starts after a pause therefore begins with a priming row whose code is discarded.
 
+## Drawn core
+
+sar_core is drawn by `layout/sar_core.tcl` in Magic, which sources the comparator's and the branch's
+own procedures, and `make layout` writes `build/gds/sar_core.gds` in a few seconds. Branch B is the
+mirror image of branch A about the axis through the comparator's vn input, and both sit above the
+comparator. `signoff/sar_core.toml` (kind analog, its own limits in `signoff/sar_core.limits.toml`)
+checks DRC, LVS and one row on the core alone. `doc/drawn_core.rst` gives the floorplan and the
+extracted loads, and `make layout-picture` drew `doc/sar_core_layout.png`.
+
+![drawn core](doc/sar_core_layout.png)
+
 ## Running it
 
-The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Yosys)
-and the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line
-reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Yosys,
+Magic) and the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which the project
+uses as its sign-off tool and never changes. Only a run whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimulation library, runs the ramp at tt
-bash .ci/setup && make test    # unit tests, the logic test, then signoff run on signoff/daubranch_sar.toml
+bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimulation library, draws the core, runs the ramp at tt
+bash .ci/setup && make test    # unit tests, the logic test, then signoff run on signoff/sar_core.toml and signoff/daubranch_sar.toml
 ```
 
-`.ci/run` runs the second command. It took 20 minutes on 8 cores in the run named above, most
-of it the three ramps. `signoff/pending` lists each row not yet met and each part not
-yet built. The design review table is in `doc/design_review.rst`, and the failures met on the way
-are in `doc/design_notes.rst`.
+`.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and SIGNOFF PASS
+or OPEN on the column. It took 10 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet met and each part not yet
+built. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
+`doc/design_notes.rst`.
 
 | Bench | File | What it runs |
 |---|---|---|
 | ramp | benches/ramp.py | the whole column with sar_ctrl in d_cosim, one flagged row and 8 levels on alternating branches |
 | branch | benches/branch.spice | sar_core, one reset level through A and through B with sar_ctrl's switch sequence |
 | noise | benches/noise.spice | the column's .noise in the comparing and auto-zero states plus kT/C of every sampled node, an estimate |
-| dac_settle | benches/dac_settle.spice | bank settling and break-before-make of sar_drv, at tt |
-| comp_decision | benches/comp_decision.spice | comparator decisions after overload, at tt |
-| logic_smoke | benches/logic_smoke.spice | sar_ctrl through d_cosim with a stand-in comparator, at tt |
+| dac_settle | benches/dac_settle.spice | bank settling and break-before-make of sar_drv |
+| comp_decision | benches/comp_decision.spice | comparator decisions through the real branches after full-scale trials, with the decision margin |
+| logic_smoke | benches/logic_smoke.spice | sar_ctrl through d_cosim with a stand-in comparator |
 
-The last three are block benches outside sign-off, run by hand in benches/ with `ngspice -b`.
+The last three are block benches outside sign-off. They sit with the crossing corners in
+`benches/crossings.toml`, which CI never runs, and `make crossings` runs them, with the branch and
+noise decks, at every crossing and the ramp once at ss, 1.7 V, 85 C. `doc/crossings.rst` records
+the figures.
