@@ -120,36 +120,13 @@ port_label avdd metal1 -2.0 [lindex $avdd_rail 2] 2.0 [lindex $avdd_rail 4]
 # rc copies on vp, placed against the vp entry
 set x [expr {$vp_x + 1.5}]
 foreach {name model w l nf gate outer} $core_vp_devices {
-    lassign [sar_rstbr_generate $name $model $w $l $nf sar_core] cell diffusion pads
-    lassign $diffusion dx1 dy1 dx2 dy2
-    lassign $pads px1 py1 px2 py2
-    set origin_x [sar_rstbr_snap [expr {$x - $dx1}]]
-    set bottom [expr {$diff_top - $w / $nf}]
-    set origin_y [sar_rstbr_snap [expr {$bottom - $dy1}]]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $origin_x $origin_y
-    identify x$name
-    set x1 [expr {$origin_x + $dx1}]
-    set x2 [expr {$origin_x + $dx2}]
+    set generated [sar_rstbr_generate $name $model $w $l $nf sar_core]
+    lassign [sar_rstbr_switch $generated $name $x $diff_top $w $l $nf $outer_y $plate_y \
+        [expr {[lindex $avdd_rail 2] + 0.3}]] x1 x2 strips gate_x pad_y1 pad_y2
+    set device($name) [list $x1 $x2 $strips $outer]
     set x [expr {$x2 + 1.6}]
 
-    # source and drain strips, even ones to the vp bar
-    set space [expr {($dx2 - $dx1 - $nf * $l) / ($nf + 1)}]
-    set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set strip [expr {$x1 + $space / 2.0 + $k * ($l + $space)}]
-        lappend strips $strip
-        set y [expr {$k % 2 ? $outer_y : $plate_y}]
-        sar_rstbr_rect metal1 [expr {$strip - 0.115}] [expr {$diff_top - 0.05}] [expr {$strip + 0.115}] $y
-        sar_rstbr_via1 $strip $y
-    }
-    set device($name) [list $x1 $x2 $strips $outer]
-
-    # gate pads to their rail, up to avdd on met3 over the bars
-    set pad_y1 [expr {$origin_y + $py1}]
-    set pad_y2 [expr {$origin_y + $py2}]
-    sar_rstbr_rect metal1 [expr {$origin_x + $px1}] $pad_y1 [expr {$origin_x + $px2}] $pad_y2
-    set gate_x [expr {($x1 + $x2) / 2.0}]
+    # gate to its rail, up to avdd on met3 over the bars
     if {$gate eq "avss"} {
         sar_rstbr_rect metal1 [expr {$gate_x - 0.16}] [lindex $avss_rail 4] [expr {$gate_x + 0.16}] $pad_y2
     } else {
@@ -161,10 +138,6 @@ foreach {name model w l nf gate outer} $core_vp_devices {
         sar_rstbr_rect metal3 [expr {$gate_x - 0.165}] $via_y [expr {$gate_x + 0.165}] $rail_y
         sar_rstbr_via2 $gate_x $rail_y
         sar_rstbr_via1 $gate_x $rail_y
-    }
-    if {[string match *p $name]} {
-        sar_rstbr_rect nwell [expr {$x1 - 0.5}] [expr {$bottom - 0.7}] [expr {$x2 + 0.5}] \
-            [expr {[lindex $avdd_rail 2] + 0.3}]
     }
 }
 set vp_bar_x2 [expr {[lindex [lindex $device(moffp) 2] end] + 0.2}]

@@ -86,6 +86,41 @@ proc sar_rstbr_generate {name model w l nf {parent sar_rstbr}} {
     return [list $cell $diffusion $pads]
 }
 
+# one switch device placed with its diffusion top at top: strips up to the bars, gate pads joined,
+# and a pfet's well up to the avdd rail
+proc sar_rstbr_switch {generated name left top w l nf outer_y plate_y well_top} {
+    lassign $generated cell diffusion pads
+    lassign $diffusion dx1 dy1 dx2 dy2
+    lassign $pads px1 py1 px2 py2
+    set origin_x [sar_rstbr_snap [expr {$left - $dx1}]]
+    set bottom [expr {$top - $w / $nf}]
+    set origin_y [sar_rstbr_snap [expr {$bottom - $dy1}]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $origin_x $origin_y
+    identify x$name
+    set x1 [expr {$origin_x + $dx1}]
+    set x2 [expr {$origin_x + $dx2}]
+
+    # source and drain strips, even strips to the plate bar
+    set space [expr {($dx2 - $dx1 - $nf * $l) / ($nf + 1)}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set strip [expr {$x1 + $space / 2.0 + $k * ($l + $space)}]
+        lappend strips $strip
+        set y [expr {$k % 2 ? $outer_y : $plate_y}]
+        sar_rstbr_rect metal1 [expr {$strip - 0.115}] [expr {$top - 0.05}] [expr {$strip + 0.115}] $y
+        sar_rstbr_via1 $strip $y
+    }
+
+    set pad_y1 [expr {$origin_y + $py1}]
+    set pad_y2 [expr {$origin_y + $py2}]
+    sar_rstbr_rect metal1 [expr {$origin_x + $px1}] $pad_y1 [expr {$origin_x + $px2}] $pad_y2
+    if {[string match *p $name]} {
+        sar_rstbr_rect nwell [expr {$x1 - 0.5}] [expr {$bottom - 0.7}] [expr {$x2 + 0.5}] $well_top
+    }
+    return [list $x1 $x2 $strips [expr {($x1 + $x2) / 2.0}] $pad_y1 $pad_y2]
+}
+
 proc sar_rstbr_pin {name layer x1 y1 x2 y2} {
     global sar_rstbr_ports
     set rect [list [sar_rstbr_snap $x1] [sar_rstbr_snap $y1] [sar_rstbr_snap $x2] [sar_rstbr_snap $y2]]
@@ -156,50 +191,17 @@ proc sar_rstbr_draw {} {
     }
 
     foreach {name model w l nf gate outer net} $sar_rstbr_devices {
-        lassign $generated($name) cell diffusion pads
-        lassign $diffusion dx1 dy1 dx2 dy2
-        lassign $pads px1 py1 px2 py2
-        set origin_x [sar_rstbr_snap [expr {$left($name) - $dx1}]]
-        set bottom [expr {$diff_top - $w / $nf}]
-        set origin_y [sar_rstbr_snap [expr {$bottom - $dy1}]]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent $origin_x $origin_y
-        identify x$name
-
-        set x1 [expr {$origin_x + $dx1}]
-        set x2 [expr {$origin_x + $dx2}]
-        set space [expr {($dx2 - $dx1 - $nf * $l) / ($nf + 1)}]
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$x1 + $space / 2.0 + $k * ($l + $space)}]
-        }
+        lassign [sar_rstbr_switch $generated($name) $name $left($name) $diff_top $w $l $nf \
+            $outer_y $plate_y [expr {$avdd_y1 + 0.3}]] x1 x2 strips gate_x pad_y1 pad_y2
         set device($name) [list $x1 $x2 $strips $net $outer]
 
-        # source and drain strips up to their bars, even strips to the plate
-        for {set k 0} {$k <= $nf} {incr k} {
-            set strip [lindex $strips $k]
-            set y [expr {$k % 2 ? $outer_y : $plate_y}]
-            sar_rstbr_rect metal1 [expr {$strip - 0.115}] [expr {$diff_top - 0.05}] \
-                [expr {$strip + 0.115}] $y
-            sar_rstbr_via1 $strip $y
-        }
-
-        # gate pads joined, one via down to the pin line
-        set pad_y1 [expr {$origin_y + $py1}]
-        set pad_y2 [expr {$origin_y + $py2}]
-        sar_rstbr_rect metal1 [expr {$origin_x + $px1}] $pad_y1 [expr {$origin_x + $px2}] $pad_y2
-        set gate_x [expr {($x1 + $x2) / 2.0}]
+        # gate down to the pin line
         set via_y [expr {$pad_y1 - 0.07}]
         sar_rstbr_rect metal1 [expr {$gate_x - 0.16}] [expr {$via_y - 0.16}] \
             [expr {$gate_x + 0.16}] [expr {$via_y + 0.16}]
         sar_rstbr_via1 $gate_x $via_y
         sar_rstbr_rect metal2 [expr {$gate_x - 0.15}] 0 [expr {$gate_x + 0.15}] $via_y
         sar_rstbr_pin $gate metal2 [expr {$gate_x - 0.15}] 0 [expr {$gate_x + 0.15}] 0.5
-
-        if {[string match *p $name]} {
-            sar_rstbr_rect nwell [expr {$x1 - 0.5}] [expr {$bottom - 0.7}] \
-                [expr {$x2 + 0.5}] [expr {$avdd_y1 + 0.3}]
-        }
     }
 
     # bars over each pair, outer net down to its pin or out to vn
