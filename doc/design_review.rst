@@ -96,8 +96,9 @@ stands in ``signoff/pending``.
      - The ramp takes 22 to 23 minutes of one thread at each corner (schematic, tt, ss_cold and
        ff_hot), 2.3 times its 10 minute budget, and sets the critical path of CI.
      - major
-     - Not fixed in the first circuit. On the extracted core the ramp takes 7 to 9 minutes of one
-       thread a corner, within the budget (about 9 minutes in the CI run named in the README).
+     - Not fixed in the first circuit. On the extracted core the ramp takes 7 to 10 minutes of one
+       thread a corner. In the CI run named in the README it took 559 to 611 s, with the branch
+       samples sharing the cores, so the tt ramp ran 11 s over the 10-minute budget.
      - The ramp's own run time, printed by signoff.
    * - R11
      - The noise deck referred pre1's auto-zero noise, the storage-cap kT/C and the latch term to vp
