@@ -428,6 +428,21 @@ proc sar_comp_strip {type y x0 x1 reaches} {
     sar_comp_paint mcon [expr {$x0 + 0.1}] [expr {$y - 0.085}] [expr {$x1 - 0.1}] [expr {$y + 0.085}]
 }
 
+# a vertical run's landings on the tracks of its net above and below a channel
+proc sar_comp_land {channel net x via} {
+    global sar_comp
+    set levels {}
+    foreach side {above below} {
+        if {[info exists sar_comp(track,$channel,$net,$side)]} {
+            set level [sar_comp_level $channel $net $side $x]
+            lappend levels $level
+            sar_comp_via $via $x $level
+            lappend sar_comp(span,$channel,$net,$side) $x
+        }
+    }
+    return $levels
+}
+
 proc sar_comp_draw {} {
     global sar_comp pin
     array unset sar_comp
@@ -673,15 +688,7 @@ proc sar_comp_draw {} {
                 $top $plate $top_channels [expr {$y0 + $length - 0.6}] [expr {$y0 + 1.0}] \
                 $bottom $strip $bottom_channels [expr {$y0 + $size_y - 0.6}] [expr {$y0 + 0.6}]] {
             foreach channel $channels {
-                set levels {}
-                foreach side {above below} {
-                    if {[info exists sar_comp(track,$channel,$net,$side)]} {
-                        set level [sar_comp_level $channel $net $side $x]
-                        lappend levels $level
-                        sar_comp_via via3 $x $level
-                        lappend sar_comp(span,$channel,$net,$side) $x
-                    }
-                }
+                set levels [sar_comp_land $channel $net $x via3]
                 lappend levels [expr {[lindex $levels 0] > $y0 ? $inside_top : $inside_bottom}]
                 set levels [lsort -real $levels]
                 sar_comp_run m4 $net $x [expr {[lindex $levels 0] - 0.2}] [expr {[lindex $levels end] + 0.2}] 0.3
@@ -694,16 +701,7 @@ proc sar_comp_draw {} {
     foreach {net edge_side where channel} [sar_comp_pins] {
         if {$edge_side eq "rail"} continue
         set x [expr {$where eq "axis" ? 0.0 : [sar_comp_beside $where]}]
-        set levels {}
-        foreach side {above below} {
-            if {[info exists sar_comp(track,$channel,$net,$side)]} {
-                set level [sar_comp_level $channel $net $side $x]
-                lappend levels $level
-                sar_comp_via via2 $x $level
-                lappend sar_comp(span,$channel,$net,$side) $x
-            }
-        }
-        set levels [lsort -real $levels]
+        set levels [lsort -real [sar_comp_land $channel $net $x via2]]
         if {$edge_side eq "top"} {
             sar_comp_run m2 $net $x 0.0 [lindex $levels 0] 0.15
             set sar_comp(pin,$net) [list met2 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] 0.0]

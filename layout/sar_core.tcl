@@ -18,21 +18,12 @@ set core_vp_devices {
     moffp  pfet_01v8_lvt  8  0.35  4   avdd  vcm
 }
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
 proc via {layer x y} {
-    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    sar_rstbr_rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 proc port_label {name layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [sar_rstbr_snap $x1]um [sar_rstbr_snap $y1]um [sar_rstbr_snap $x2]um [sar_rstbr_snap $y2]um
     label $name c $layer
     port make
 }
@@ -69,14 +60,14 @@ lassign [cell_size sar_rstbr] branch_width branch_height
 # sit above the comparator, clear of its vp entry, with the branch control tracks between them.
 set tracks_top {vin vr4 vcm rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b}
 set tracks_bottom {azi azs latch dout ibias}
-set comp_x [grid [expr {-[middle_x $::pin(sar_comp,vn)]}]]
+set comp_x [sar_rstbr_snap [expr {-[middle_x $::pin(sar_comp,vn)]}]]
 set vp_x [expr {$comp_x + [middle_x $::pin(sar_comp,vp)]}]
 set vcm_x [expr {$comp_x + [middle_x $::pin(sar_comp,vcm)]}]
-set half [grid [expr {-$vp_x + 2.85}]]
+set half [sar_rstbr_snap [expr {-$vp_x + 2.85}]]
 set a_x [expr {-$half - $branch_width}]
 set b_x $half
 set channel_y [expr {$comp_height + 1.5}]
-set branch_y [grid [expr {$channel_y + [llength $tracks_top] * $track_pitch + 1.0}]]
+set branch_y [sar_rstbr_snap [expr {$channel_y + [llength $tracks_top] * $track_pitch + 1.0}]]
 set left [expr {$a_x - 1.0}]
 set right [expr {$b_x + $branch_width + 1.0}]
 
@@ -159,8 +150,8 @@ if {$x > -1.5} {
 
 # vp and vn entries, met2 from the comparator to the same height
 set entry_top [expr {$plate_y + 0.35}]
-rect m2 [expr {$vp_x - 0.25}] $comp_height [expr {$vp_x + 0.25}] $entry_top
-rect m2 -0.25 $comp_height 0.25 $entry_top
+sar_rstbr_rect m2 [expr {$vp_x - 0.25}] $comp_height [expr {$vp_x + 0.25}] $entry_top
+sar_rstbr_rect m2 -0.25 $comp_height 0.25 $entry_top
 port_label vp m2 [expr {$vp_x - 0.25}] [expr {$entry_top - 0.5}] [expr {$vp_x + 0.25}] $entry_top
 port_label vn m2 -0.25 [expr {$entry_top - 0.5}] 0.25 $entry_top
 
@@ -168,16 +159,16 @@ port_label vn m2 -0.25 [expr {$entry_top - 0.5}] 0.25 $entry_top
 proc vn_stack {x y} {
     via via2 $x $y
     via via3 $x $y
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    sar_rstbr_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 set stack_a [expr {[lindex [a_pin vn] 3] + 0.6}]
 set stack_b [expr {[lindex [b_pin vn] 1] - 0.6}]
-rect m2 [lindex [a_pin vn] 3] [expr {$outer_y - 0.15}] [expr {$stack_a + 0.25}] [expr {$outer_y + 0.15}]
-rect m2 [expr {$stack_b - 0.25}] [expr {$outer_y - 0.15}] [lindex [b_pin vn] 1] [expr {$outer_y + 0.15}]
+sar_rstbr_rect m2 [lindex [a_pin vn] 3] [expr {$outer_y - 0.15}] [expr {$stack_a + 0.25}] [expr {$outer_y + 0.15}]
+sar_rstbr_rect m2 [expr {$stack_b - 0.25}] [expr {$outer_y - 0.15}] [lindex [b_pin vn] 1] [expr {$outer_y + 0.15}]
 vn_stack $stack_a $outer_y
 vn_stack $stack_b $outer_y
 vn_stack 0 $outer_y
-rect m4 [expr {$stack_a - 0.3}] [expr {$outer_y - 0.3}] [expr {$stack_b + 0.3}] [expr {$outer_y + 0.3}]
+sar_rstbr_rect m4 [expr {$stack_a - 0.3}] [expr {$outer_y - 0.3}] [expr {$stack_b + 0.3}] [expr {$outer_y + 0.3}]
 
 # comparator supplies, out past its right edge and up to the switch row rails
 set strap_x [expr {$comp_x + $comp_width + 2.0}]
@@ -185,9 +176,9 @@ foreach net {avss avdd} offset {0.0 3.0} {
     lassign [comp_pin $net] layer x1 y1 x2 y2
     set x [expr {$strap_x + $offset}]
     set rail [a_pin $net]
-    rect m1 $x2 $y1 [expr {$x + 0.75}] $y2
-    rect m1 [expr {$x - 0.75}] [lindex $rail 2] [expr {$x + 0.75}] [lindex $rail 4]
-    rect m2 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] [lindex $rail 4]
+    sar_rstbr_rect m1 $x2 $y1 [expr {$x + 0.75}] $y2
+    sar_rstbr_rect m1 [expr {$x - 0.75}] [lindex $rail 2] [expr {$x + 0.75}] [lindex $rail 4]
+    sar_rstbr_rect m2 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] [lindex $rail 4]
     for {set y [expr {$y1 + 0.3}]} {$y + 0.3 <= $y2} {set y [expr {$y + 0.6}]} {
         via via1 $x $y
     }
@@ -205,7 +196,7 @@ proc tracks {names y0 step x1 x2} {
     foreach net $names {
         set y [expr {$y0 + $index * $step}]
         dict set ::track_y $net $y
-        rect m3 $x1 [expr {$y - $::track_width / 2}] $x2 [expr {$y + $::track_width / 2}]
+        sar_rstbr_rect m3 $x1 [expr {$y - $::track_width / 2}] $x2 [expr {$y + $::track_width / 2}]
         port_label $net m3 $x1 [expr {$y - $::track_width / 2}] [expr {$x1 + 1.0}] [expr {$y + $::track_width / 2}]
         incr index
     }
@@ -215,7 +206,7 @@ tracks $tracks_bottom -1.5 -$track_pitch $left [expr {$comp_x + $comp_width + 1.
 
 proc drop {x y_pin net} {
     set y [dict get $::track_y $net]
-    rect m2 [expr {$x - $::stub_width / 2}] [expr {min($y, $y_pin) - 0.25}] \
+    sar_rstbr_rect m2 [expr {$x - $::stub_width / 2}] [expr {min($y, $y_pin) - 0.25}] \
         [expr {$x + $::stub_width / 2}] [expr {max($y, $y_pin) + 0.25}]
     via via2 $x $y
 }
