@@ -96,9 +96,10 @@ stands in ``signoff/pending``.
      - The ramp takes 22 to 23 minutes of one thread at each corner (schematic, tt, ss_cold and
        ff_hot), 2.3 times its 10 minute budget, and sets the critical path of CI.
      - major
-     - Not fixed in the first circuit. On the extracted core the ramp takes 7 to 10 minutes of one
-       thread a corner. In the CI run named in the README it took 559 to 611 s, with the branch
-       samples sharing the cores, so the tt ramp ran 11 s over the 10-minute budget.
+     - Not fixed in the first circuit. On the extracted core the ramp takes 8 to 10 minutes of one
+       thread a corner: 485 to 544 s in the CI run named in the README, and 559 to 611 s in an
+       earlier one where the branch samples shared the cores, so the tt ramp then ran 11 s over the
+       10-minute budget.
      - The ramp's own run time, printed by signoff.
    * - R11
      - The noise deck referred pre1's auto-zero noise, the storage-cap kT/C and the latch term to vp

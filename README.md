@@ -55,12 +55,12 @@ schematics.
 The schematic lines come from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
 `.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21, on schematic netlists with
 estimated wire loads. The extracted lines come from `.ci/run` in a fresh clone of main at commit
-25be546 on 2026-12-22 with an empty HOME (signoff 1.6c), and a run at 9540b5a, whose layout draws the
-same geometry, gave the same figures. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS (DRC,
-LVS, branch_core and the layout fault) and `signoff run signoff/daubranch_sar.toml` SIGNOFF OPEN,
-with every failure on the pending list. The whole run took 11 minutes on 8 cores. Each ramp took 559
-to 611 s of one thread while the branch samples shared the cores, so the tt ramp ran 11 s over the
-plan's 10-minute budget. In both views the noise is an estimate from .noise in the comparing and
+4fbe14b on 2026-12-22 with an empty HOME (signoff 1.6c). Earlier runs at 9540b5a and 25be546, whose
+layouts draw the same geometry, gave the same figures. `signoff run signoff/sar_core.toml` gave SIGNOFF
+PASS (DRC, LVS, branch_core and the layout fault) and `signoff run signoff/daubranch_sar.toml`
+SIGNOFF OPEN, with every failure on the pending list. The whole run took 10 minutes on 8 cores, and
+each ramp 485 to 544 s of one thread, within the plan's 10-minute budget. In the run at 25be546 the
+ramps took 559 to 611 s, with the branch samples sharing the cores. In both views the noise is an estimate from .noise in the comparing and
 auto-zero states plus kT/C, not a transient noise run.
 
 In the extracted run the ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4,
@@ -115,7 +115,7 @@ bash .ci/setup && make test    # unit tests, the logic test, then signoff run on
 ```
 
 `.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and SIGNOFF PASS
-or OPEN on the column. It took 11 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet met and each part not yet
+or OPEN on the column. It took 10 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet met and each part not yet
 built. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`.
 
