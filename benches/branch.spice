@@ -37,16 +37,16 @@ vrca rca_feed 0 pulse(0 {vdd} {tr0} 1n 1n {51*tclk-1n} {2*trow})
 vrcab rcab_feed 0 pulse({vdd} 0 {tr0} 1n 1n {51*tclk-1n} {2*trow})
 vrha rha_feed 0 pulse(0 {vdd} {tr0+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
 vrhab rhab_feed 0 pulse({vdd} 0 {tr0+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
-vrza rza_feed 0 pulse(0 {vdd} {tr0+trow+13*tclk} 1n 1n {38*tclk-1n} {2*trow})
-vrzab rzab_feed 0 pulse({vdd} 0 {tr0+trow+13*tclk} 1n 1n {38*tclk-1n} {2*trow})
+vrza rza_feed 0 pulse(0 {vdd} {tr0+trow+tclk} 1n 1n {50*tclk-1n} {2*trow})
+vrzab rzab_feed 0 pulse({vdd} 0 {tr0+trow+tclk} 1n 1n {50*tclk-1n} {2*trow})
 vrsa rsa_feed 0 pulse(0 {vdd} {tr0+trow+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
 vrsab rsab_feed 0 pulse({vdd} 0 {tr0+trow+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
 vrcb rcb_feed 0 pulse(0 {vdd} {tr0+trow} 1n 1n {51*tclk-1n} {2*trow})
 vrcbb rcbb_feed 0 pulse({vdd} 0 {tr0+trow} 1n 1n {51*tclk-1n} {2*trow})
 vrhb rhb_feed 0 pulse(0 {vdd} {tr0+trow+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
 vrhbb rhbb_feed 0 pulse({vdd} 0 {tr0+trow+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
-vrzb rzb_feed 0 pulse(0 {vdd} {tr0+13*tclk} 1n 1n {38*tclk-1n} {2*trow})
-vrzbb rzbb_feed 0 pulse({vdd} 0 {tr0+13*tclk} 1n 1n {38*tclk-1n} {2*trow})
+vrzb rzb_feed 0 pulse(0 {vdd} {tr0+tclk} 1n 1n {50*tclk-1n} {2*trow})
+vrzbb rzbb_feed 0 pulse({vdd} 0 {tr0+tclk} 1n 1n {50*tclk-1n} {2*trow})
 vrsb rsb_feed 0 pulse(0 {vdd} {tr0+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
 vrsbb rsbb_feed 0 pulse({vdd} 0 {tr0+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
 vazi azi_feed 0 pulse(0 {vdd} {tr0} 1n 1n {9*tclk-1n} {trow})

@@ -7,7 +7,10 @@ module sar_ctrl #(
     parameter int SAMP_FALL       = 10,
     parameter int CONV_START      = 11,
     parameter int DECISION_CYCLES = 4,
-    parameter int IDLE_ON         = 13,
+    // The idle branch's rz closes while azi holds vn, so its top plate's step to vcm does not
+    // couple onto vn through the rc switch during a decision. Its rs waits for the reset level.
+    parameter int IDLE_RZ_ON      = 1,
+    parameter int IDLE_RS_ON      = 13,
     parameter int IDLE_RZ_OFF     = 51,
     parameter int IDLE_RS_OFF     = 52,
     // The idle branch's reset sample goes stale in a pause between frames. A row that starts
@@ -106,8 +109,8 @@ module sar_ctrl #(
     assign in_azi     = next_counting && next_cycle < CW'(AZI_FALL);
     assign in_conv    = next_counting && next_cycle >= CW'(CONV_START) && next_cycle < CW'(CONV_END);
     assign serve_rc   = next_counting && next_cycle < CW'(CONV_END);
-    assign idle_rz    = next_counting && next_cycle >= CW'(IDLE_ON) && next_cycle < CW'(IDLE_RZ_OFF);
-    assign idle_rs    = next_counting && next_cycle >= CW'(IDLE_ON) && next_cycle < CW'(IDLE_RS_OFF);
+    assign idle_rz    = next_counting && next_cycle >= CW'(IDLE_RZ_ON) && next_cycle < CW'(IDLE_RZ_OFF);
+    assign idle_rs    = next_counting && next_cycle >= CW'(IDLE_RS_ON) && next_cycle < CW'(IDLE_RS_OFF);
     assign latch_next = in_conv && (conv_step % CW'(DECISION_CYCLES) == CW'(DECISION_CYCLES - 1));
     assign decide     = next_counting && next_cycle > CW'(CONV_START) && next_cycle <= CW'(CONV_END)
                         && (conv_step % CW'(DECISION_CYCLES) == '0);
