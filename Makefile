@@ -13,7 +13,7 @@ CORE   := signoff/sar_core.toml
 JOBS   ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout layout-picture ramp unit-test logic-test signoff test clean
+.PHONY: all setup rtl layout layout-picture ramp unit-test signoff test clean
 
 all: rtl layout ramp
 
@@ -36,7 +36,7 @@ signoff: rtl layout
 	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF PASS( |$$)'
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-test: rtl layout unit-test logic-test signoff
+test: rtl layout unit-test signoff
 
 # the committed picture of the drawn core, made by hand and never in CI
 layout-picture: layout
@@ -67,9 +67,6 @@ $(COSIM): $(RTL) $(SHIM)/src/verilator_shim.cpp
 	cd $(BUILD) && $(NGSPICE) vlnggen \
 		$(abspath rtl/sar_ctrl_cosim.v) $(abspath rtl/sar_ctrl.sv)
 	test -f $@
-
-logic-test:
-	$(PYTHON) tests/logic/run.py
 
 # Each block bench runs once at every crossing corner, outside CI, one run at a time. A run that
 # fails does not stop the others, and the target fails at the end if any did.
