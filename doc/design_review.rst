@@ -30,7 +30,7 @@ stands in ``signoff/pending``.
        when rh drove the plate, 3 to 6 LSB of offset and about 200 uV of noise at 85 C.
      - serious
      - sar_ctrl releases azs, then azi, then samp, one clock edge apart (cycles 8, 9 and 10).
-     - The logic test checks the order and the spacing on every row. The ramp at tt holds
+     - The logic bench (``logic.failures``) checks the order and the spacing on every row. The ramp at tt holds
        ``code_err_lsb`` (2.8 LSB) and prints ``vn_fit_mv``, the spread of vn about a straight line in
        the reset level, which a stored residue would raise (0.006 mV at tt, schematic, in the run
        named in the README). The noise deck takes kT/C on vn at the
@@ -55,7 +55,8 @@ stands in ``signoff/pending``.
      - major
      - sar_ctrl keeps the trial bit when cmp is high. The adc_bridge reads dout itself and the kit
        inverter on dout is a load only.
-     - The ramp's ``code_err_lsb`` at tt, and the logic test's polarity case.
+     - The ramp's ``code_err_lsb`` at tt, and the logic bench's codes through the model, which an
+       inverted cmp turns wrong.
    * - R5
      - vn inside sar_core has no label, so the branch bench finds no node on the extracted core.
      - minor
@@ -91,7 +92,7 @@ stands in ``signoff/pending``.
      - sar_ctrl flags invalid the first row that starts more than ``FRAME_GAP`` cycles (8) after the
        previous row's scheduled end, and each frame starts with a priming row whose code is
        discarded.
-     - The logic test runs rows with and without a gap and checks valid on each.
+     - The logic bench runs rows with and without a gap and checks valid on each.
    * - R10
      - The ramp takes 22 to 23 minutes of one thread at each corner (schematic, tt, ss_cold and
        ff_hot), 2.3 times its 10 minute budget, and sets the critical path of CI.
@@ -118,7 +119,7 @@ stands in ``signoff/pending``.
      - none
      - No fault: without a pause the PGA presents the first reset level during the previous row, as
        in any row, so the sample is not stale. The README states when a priming row is needed.
-     - The logic test's row spacings of 56 and 63 cycles, which stay valid.
+     - The logic bench's row spacings of 56 and 63 cycles, which stay valid.
    * - R14
      - sar_ctrl cannot run the 0.9 us schedule, because its latch comes only from a rising edge.
      - minor (stretch)

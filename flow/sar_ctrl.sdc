@@ -1,0 +1,40 @@
+current_design sar_ctrl
+
+create_clock -name clk -period 20 [get_ports clk]
+
+# port drivers, and a buf_2 input (1.7 fF) with its wire at each output
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {row cmp rst_n}]
+set_load 0.005 [all_outputs]
+
+# Port delays count from the mean clock arrival at the registers once the tree is built, because
+# latch and every switch line are launched by those registers and cmp returns to them.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# comparator loop
+# latch must leave within 3 ns of the edge. buf_2 and the bench bridge then take 1 ns and the
+# comparator 10 ns, so cmp is valid 14 ns after the edge. It can move as soon as latch rises and is
+# given no hold credit.
+set_output_delay {*}$outside -max 17 [get_ports latch]
+set_input_delay {*}$outside -max 14 [get_ports cmp]
+set_input_delay {*}$outside -min 0 [get_ports cmp]
+
+# other inputs
+# The bench switches row at the falling edge, and a source on the rising edge is allowed for hold.
+# rst_n gets the same budget, so that its release is timed for recovery and removal like a row start.
+set_input_delay {*}$outside -max 10 [get_ports {row rst_n}]
+set_input_delay {*}$outside -min 0 [get_ports {row rst_n}]
+
+# outputs
+set control [get_ports {samp conv dl[*] th[*] tl[*] rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs}]
+set results [get_ports {code[*] valid branch}]
+
+# A new trial (dl, th, tl, or rh and conv for the first) is judged when latch rises three cycles
+# later. The driver's 3 ns, the DAC's 20 ns and the preamps' 30 ns leave 7 of those 60 ns, so the
+# switch lines must leave within 6 ns and give buf_2 the last one. The other switches share it.
+set_output_delay {*}$outside -max 14 $control
+
+# half the cycle is left to the readout
+set_output_delay {*}$outside -max 10 $results
+
+set_output_delay {*}$outside -min 0 [all_outputs]
