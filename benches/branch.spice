@@ -79,7 +79,8 @@ cdout dout 0 5f
 
 * a serves the third row and b the fourth
 * The second row is skipped, because its idle branch a served the first row without a sampled reset
-* level, and the coupling of that plate's step at rz onto vn would show as a branch difference.
+* level. Its floating bottom plate then steps by about 0.5 V when rs closes, and the coupling onto
+* vn would show as a branch difference.
 .meas tran vn_a find v(vn) at={tr0+2*trow+tvn}
 .meas tran vn_b find v(vn) at={tr0+3*trow+tvn}
 .meas tran diff_mv param='1000*(vn_a-vn_b)'

@@ -82,8 +82,8 @@ vrca rca_feed 0 pwl(0 0 {tr0} 0 {tr0+1n} {vdd})
 vrcab rcab_feed 0 pwl(0 {vdd} {tr0} {vdd} {tr0+1n} 0)
 vrha rha_feed 0 pwl(0 0 {tr0+11*tclk} 0 {tr0+11*tclk+1n} {vdd})
 vrhab rhab_feed 0 pwl(0 {vdd} {tr0+11*tclk} {vdd} {tr0+11*tclk+1n} 0)
-vrzb rzb_feed 0 pwl(0 0 {tr0+13*tclk} 0 {tr0+13*tclk+1n} {vdd})
-vrzbb rzbb_feed 0 pwl(0 {vdd} {tr0+13*tclk} {vdd} {tr0+13*tclk+1n} 0)
+vrzb rzb_feed 0 pwl(0 0 {tr0+tclk} 0 {tr0+tclk+1n} {vdd})
+vrzbb rzbb_feed 0 pwl(0 {vdd} {tr0+tclk} {vdd} {tr0+tclk+1n} 0)
 vrsb rsb_feed 0 pwl(0 0 {tr0+13*tclk} 0 {tr0+13*tclk+1n} {vdd})
 vrsbb rsbb_feed 0 pwl(0 {vdd} {tr0+13*tclk} {vdd} {tr0+13*tclk+1n} 0)
 vazs azs_feed 0 pwl(0 {vdd} {tr0+8*tclk} {vdd} {tr0+8*tclk+1n} 0)

@@ -12,6 +12,7 @@ module logic_tb;
     localparam real RESET_LOW   = 1.38;
     localparam real RESET_HIGH  = 1.42;
     localparam real SIGNAL_HIGH = 1.42;
+    localparam real PAUSE_STEP  = 12.0e-3;
 
     // model offsets of opposite signs, kr a little above the bank gain
     localparam real VOS_A = 2.0e-3;
@@ -43,21 +44,22 @@ module logic_tb;
         if (edges > CYCLE_LIMIT) $fatal(1, "logic_tb stopped after %0d clock cycles", CYCLE_LIMIT);
 
     // schedule of the design
-    // The per-cycle comparison follows sar_ctrl's own parameters. Whether that schedule is sound
-    // is judged separately by the release, idle-branch and break-before-make checks.
+    // These numbers are written out rather than read from sar_ctrl, so that a changed parameter
+    // shows up as a mismatch instead of moving the expectation with it.
 
-    int row_cycles      = dut.ROW_CYCLES;
-    int frame_gap       = dut.FRAME_GAP;
-    int azs_fall        = dut.AZS_FALL;
-    int azi_fall        = dut.AZI_FALL;
-    int samp_fall       = dut.SAMP_FALL;
-    int conv_start      = dut.CONV_START;
-    int decision_cycles = dut.DECISION_CYCLES;
-    int conv_end        = dut.CONV_START + DECISIONS * dut.DECISION_CYCLES;
-    int rz_on           = dut.IDLE_RZ_ON;
-    int rs_on           = dut.IDLE_RS_ON;
-    int rz_off          = dut.IDLE_RZ_OFF;
-    int rs_off          = dut.IDLE_RS_OFF;
+    localparam int ROW_CYCLES      = 55;
+    localparam int AZS_FALL        = 8;
+    localparam int AZI_FALL        = 9;
+    localparam int SAMP_FALL       = 10;
+    localparam int CONV_START      = 11;
+    localparam int DECISION_CYCLES = 4;
+    localparam int CONV_END        = CONV_START + DECISIONS * DECISION_CYCLES;
+    localparam int RZ_ON           = 1;
+    localparam int RZ_OFF          = 51;
+    localparam int RS_ON           = 13;
+    localparam int RS_OFF          = 52;
+    localparam int FRAME_GAP       = 8;
+    localparam int SETTLE_CYCLES   = 3;
 
     localparam int SAMP = 12, AZS = 11, AZI = 10, CONV = 9, LATCH = 8;
     localparam int RS_A = 7, RH_A = 6, RZ_A = 5, RC_A = 4, RS_B = 3, RH_B = 2, RZ_B = 1, RC_B = 0;
@@ -69,12 +71,12 @@ module logic_tb;
     function automatic logic [12:0] scheduled(input int cycle, input bit serving_branch);
         logic [3:0] serving_lines, idle_lines;
         logic       converting;
-        converting    = during(cycle, conv_start, conv_end);
-        serving_lines = {1'b0, converting, 1'b0, during(cycle, 0, conv_end)};
-        idle_lines    = {during(cycle, rs_on, rs_off), 1'b0, during(cycle, rz_on, rz_off), 1'b0};
-        return {during(cycle, 0, samp_fall), during(cycle, 0, azs_fall), during(cycle, 0, azi_fall),
+        converting    = during(cycle, CONV_START, CONV_END);
+        serving_lines = {1'b0, converting, 1'b0, during(cycle, 0, CONV_END)};
+        idle_lines    = {during(cycle, RS_ON, RS_OFF), 1'b0, during(cycle, RZ_ON, RZ_OFF), 1'b0};
+        return {during(cycle, 0, SAMP_FALL), during(cycle, 0, AZS_FALL), during(cycle, 0, AZI_FALL),
                 converting,
-                converting && (cycle - conv_start) % decision_cycles == decision_cycles - 1,
+                converting && (cycle - CONV_START) % DECISION_CYCLES == DECISION_CYCLES - 1,
                 serving_branch ? idle_lines : serving_lines,
                 serving_branch ? serving_lines : idle_lines};
     endfunction
@@ -89,16 +91,19 @@ module logic_tb;
     int    row_zero = -1000000;
     bit    serving = 1'b0;
     int    schedule_errors = 0, tap_errors = 0, overlap_errors = 0, latch_errors = 0, latches = 0;
+    int    early_latches = 0, trial_edge = 0;
     string first_schedule_error = "";
     int    azs_fell, azi_fell, samp_fell, rz_rose, rz_fell, rs_rose, rs_fell;
 
     logic [12:0] lines_before = '0;
     logic [8:0]  first_before = '0, second_before = '0;
+    logic [16:0] trial_before = '0;
 
     always @(posedge clk) begin
         int          cycle;
         logic [12:0] lines, expected, rose, fell;
         logic [8:0]  first, second, overlaps;
+        logic [16:0] trial;
         int          idle_rz, idle_rs;
         #2;
         cycle = edges - row_zero;
@@ -127,6 +132,10 @@ module logic_tb;
         first_before  = first;
         second_before = second;
 
+        trial = {conv, dl, th, tl};
+        if (trial !== trial_before) trial_edge = edges;
+        trial_before = trial;
+
         rose = lines & ~lines_before;
         fell = lines_before & ~lines;
         lines_before = lines;
@@ -144,6 +153,7 @@ module logic_tb;
         if (rose[LATCH]) begin
             latches++;
             if (conv !== 1'b1 || samp !== 1'b0 || azi !== 1'b0 || azs !== 1'b0) latch_errors++;
+            if (edges - trial_edge < SETTLE_CYCLES) early_latches++;
         end
         if (fell[AZS])  azs_fell  = cycle;
         if (fell[AZI])  azi_fell  = cycle;
@@ -238,7 +248,7 @@ module logic_tb;
         return uniform(RESET_LOW, RESET_HIGH);
     endfunction
 
-    // signal level that many LSB below the reset level the coming row converts against
+    // signal level that many LSB below the reset level now presented
     function automatic real below(input real lsbs);
         return presented_reset - lsbs * LSB;
     endfunction
@@ -254,11 +264,22 @@ module logic_tb;
 
     // spacing counts clock cycles from the previous row's cycle 0, and 0 stands for one row period
     task automatic start_row(input real signal, input int spacing, input int stray);
-        start_edge   = fresh ? edges + 3 : row_zero + (spacing > 0 ? spacing : row_cycles);
-        expect_valid = !fresh && (spacing == 0 || spacing <= row_cycles + frame_gap);
-        row_reset    = presented_reset;
-        row_signal   = signal;
+        bit pause;
+        start_edge   = fresh ? edges + 3 : row_zero + (spacing > 0 ? spacing : ROW_CYCLES);
+        pause        = !fresh && spacing > ROW_CYCLES + FRAME_GAP;
+        expect_valid = !fresh && !pause;
         if (stray > 0) stray_edge = start_edge + stray;
+
+        // The PGA moves to another reset level once a pause passes the frame gap, so a row that
+        // converts against the stale sample lands PAUSE_STEP off its ideal code.
+        if (pause) begin
+            wait_cycle(ROW_CYCLES + FRAME_GAP);
+            presented_reset += presented_reset > VR4 ? -PAUSE_STEP : PAUSE_STEP;
+            vin = presented_reset;
+        end
+        row_reset  = presented_reset;
+        row_signal = signal;
+
         while (edges < start_edge) tick();
         row_zero = start_edge;
         serving  = fresh ? 1'b0 : !serving;
@@ -266,7 +287,7 @@ module logic_tb;
     endtask
 
     task automatic return_to_reset(input real next_reset);
-        wait_cycle(conv_start);
+        wait_cycle(CONV_START);
         vin = next_reset;
         presented_reset = next_reset;
     endtask
@@ -275,9 +296,10 @@ module logic_tb;
         real ideal;
         start_row(signal, spacing, stray);
         return_to_reset(next_reset);
-        wait_cycle((conv_end > rs_off ? conv_end : rs_off) + 1);
+        wait_cycle(RS_OFF + 1);
 
-        if (expect_valid) begin
+        // codes follow the DUT's valid, so a stale row flagged valid fails here as well
+        if (valid === 1'b1) begin
             ideal = ideal_code(row_reset, row_signal);
             check(!$isunknown(code) && magnitude(code + 0.5 - ideal) <= tolerance,
                   $sformatf("code %0d for %.2f LSB (reset %.4f V, signal %.4f V), tolerance %.2f LSB",
@@ -287,12 +309,18 @@ module logic_tb;
         check(branch === serving, $sformatf("branch %b, expected %b", branch, serving));
         check(azs_fell >= 0 && azi_fell == azs_fell + 1 && samp_fell == azi_fell + 1,
               $sformatf("azs, azi and samp opened at cycles %0d, %0d and %0d", azs_fell, azi_fell, samp_fell));
-        check(rs_rose >= conv_start && rz_rose >= 0 && rz_fell >= 0 && rz_fell < rs_fell && rs_fell < row_cycles,
+        check(rs_rose >= CONV_START && rz_fell >= 0 && rz_fell < rs_fell && rs_fell < ROW_CYCLES,
               $sformatf("idle branch closed rz and rs at cycles %0d and %0d, opened them at %0d and %0d",
                         rz_rose, rs_rose, rz_fell, rs_fell));
+        check(rz_rose > 0 && rz_rose < azi_fell,
+              $sformatf("idle branch closed rz at cycle %0d, azi opened at %0d", rz_rose, azi_fell));
         check(latches == DECISIONS && latch_errors == 0,
               $sformatf("%0d latch pulses, %0d of them outside a clean conversion", latches, latch_errors));
-        latch_errors = 0;
+        check(early_latches == 0,
+              $sformatf("%0d latch pulses less than %0d cycles after their trial was set",
+                        early_latches, SETTLE_CYCLES));
+        latch_errors  = 0;
+        early_latches = 0;
         check_lines("row");
 
         fresh = 1'b0;
@@ -312,7 +340,7 @@ module logic_tb;
 
     task automatic reset_in_row(input real signal, input int cycle);
         start_row(signal, 0, 0);
-        if (cycle > conv_start) return_to_reset(random_reset());
+        if (cycle > CONV_START) return_to_reset(random_reset());
         wait_cycle(cycle);
         apply_reset(2);
     endtask
@@ -333,15 +361,15 @@ module logic_tb;
         foreach (boundaries[i]) run_row(below(boundaries[i]), random_reset());
 
         // frame gaps
-        run_row(below(500.4), random_reset(), row_cycles + 1);
-        run_row(below(300.7), random_reset(), row_cycles + frame_gap);
-        run_row(below(900.2), random_reset(), row_cycles + frame_gap + 1);
-        run_row(below(100.5), random_reset(), 4 * row_cycles);
+        run_row(below(500.4), random_reset(), ROW_CYCLES + 1);
+        run_row(below(300.7), random_reset(), ROW_CYCLES + FRAME_GAP);
+        run_row(below(900.2), random_reset(), ROW_CYCLES + FRAME_GAP + 1);
+        run_row(below(100.5), random_reset(), 4 * ROW_CYCLES);
         run_row(below(101.5), random_reset());
 
         // row pulses inside a row are ignored
-        run_row(below(901.3), random_reset(), row_cycles, 20);
-        run_row(below(902.6), random_reset(), row_cycles, row_cycles - 1);
+        run_row(below(901.3), random_reset(), ROW_CYCLES, 20);
+        run_row(below(902.6), random_reset(), ROW_CYCLES, ROW_CYCLES - 1);
         run_row(below(903.1), random_reset());
 
         // reset between rows and inside rows
@@ -357,7 +385,7 @@ module logic_tb;
 
         repeat (RANDOM_ROWS) run_row(uniform(VR0, SIGNAL_HIGH), random_reset());
 
-        repeat (row_cycles) tick();
+        repeat (ROW_CYCLES) tick();
         check_lines("after the last row");
 
         $display("rows = %0d", rows);

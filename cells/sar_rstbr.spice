@@ -10,7 +10,7 @@ xrhp bot rh_b vr4 avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * top plate to vcm
 xrzn top rz vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ lvt pair, 15 kohm at vcm and ss_cold
-xrzp top rz_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 30 ns into 2 pF, 760 ns window
+xrzp top rz_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 30 ns into 2 pF, 1 us window
 
 * top plate to vn
 xrcn top rc vn avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ in series with the comparator input, so kept near 1 kohm

@@ -115,7 +115,7 @@ comp_decision
 sar_core is placed with branch A serving. The bench starts in cycle 50 of the row in which A
 sampled the reset level (1.40 V) and B served. A's rz opens at cycle 51 and its rs at cycle 52,
 then the serving row follows sar_ctrl's schedule: A's rc at cycle 0, azs and azi open at cycles 8
-and 9, A's rh at cycle 11, B's rz and rs at cycle 13, and the latch high for one cycle at cycles
+and 9, A's rh at cycle 11, B's rz at cycle 1 and its rs at cycle 13, and the latch high for one cycle at cycles
 14, 18, ..., 50. Each line passes a kit buffer, the complement of a pair through its own. One MIM
 plate of 31 x 31 um stands in for the bank on vp and is driven through 200 ohm. dout drives a kit
 inverter, its load in the column.

@@ -214,16 +214,18 @@ stands in ``signoff/pending``.
        branch.
      - ``branch_core`` in ``signoff/sar_core.toml`` and ``branch_diff`` in the column.
    * - R26
-     - sar_ctrl closes the idle branch's rz at cycle 13, one cycle before the first coarse latch, so
-       vn steps by about 0.7e-3 times the idle top plate's distance from vcm. In the extracted ramp at
-       tt the first valid row, whose idle branch served the flagged row, sits 0.9 LSB off the others.
-       After a frame gap the estimate is up to 0.9 LSB on the first valid row, which a model taking
-       steady-state offsets does not carry.
+     - sar_ctrl closed the idle branch's rz at cycle 13, one cycle before the first coarse latch, so
+       vn stepped by about 0.7e-3 times the idle top plate's distance from vcm. In the extracted ramp
+       at tt the first valid row, whose idle branch served the flagged row, sat 0.9 LSB off the
+       others. After a frame gap the estimate was up to 0.9 LSB on the first valid row, which a model
+       taking steady-state offsets does not carry.
      - minor
-     - Not fixed. Closing the idle rz during S, while azi holds vn, would remove it, and only rs needs
-       to wait for the PGA's reset level. The change touches sar_ctrl, its tests and the row schedule,
-       so it is left for the work on the model and the logic bench.
-     - The ramp's first valid row (``code_row1``).
+     - The idle rz closes at cycle 1, while azi holds vn, and only rs waits for the PGA's reset level
+       at cycle 13. On the extracted core at tt the first valid row no longer steps. A transient of
+       0.17 mV remains at the first coarse latch from the idle bottom plate's step when rs closes, and
+       is gone by the second.
+     - The logic bench checks that the idle rz closes before azi opens. The ramp's first valid row
+       (``code_row1``) and ``model_err_lsb``.
    * - R27
      - The comparator's layout script drew its MIM capacitors with Magic's generator, which raises w
        and l to 2 um. The storage-cap fault then drew 2 x 2 um caps, the extracted core read 282 uV at
