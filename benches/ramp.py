@@ -11,6 +11,10 @@ import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "sar_ctrl_cosim.so"
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise  # noqa: E402
+import column_model  # noqa: E402
 
 CLOCK = 20e-9
 ROW_CYCLES = 55
@@ -155,6 +159,13 @@ def figures(log, rows, vdd):
     return codes, result
 
 
+def model_error_lsb(model_codes, codes):
+    """Largest |model code - transistor code| over the rows after the flagged first row."""
+    if len(model_codes) != len(codes) or len(codes) < 2:
+        raise measure.MeasureError(f"{len(model_codes)} model codes for {len(codes)} transistor codes")
+    return max(abs(model - code) for model, code in zip(model_codes[1:], codes[1:]))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -175,13 +186,27 @@ def main():
         sys.exit(f"ramp: ngspice failed ({run.returncode}): {trouble[:3]}")
     codes, result = figures(log, rows, vdd)
     resets, signals = levels()
+
+    # model of the same rows, its parameters taken at this corner, the noise off
+    parameters = characterise.run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    model_codes = column_model.ramp_codes(folder, parameters, resets, signals)
+    result["model_err_lsb"] = model_error_lsb(model_codes, codes)
+
     for row in range(1, rows):
         ideal = (resets[row] - signals[row]) / LSB
         print(f"code_row{row} = {codes[row]}    ideal {ideal:.1f}")
+    for row in range(1, rows):
+        print(f"model_code_row{row} = {model_codes[row]}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    print("ramp: schematic transient at corner " + os.environ.get("SIGNOFF_CORNER", "unknown"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    view = characterise.core_view(os.environ["SIGNOFF_NETLIST"])
+    print(f"ramp: transistor transient with the {view} at corner {corner}; model codes from the real-number "
+          "model with the noise off, its parameters from the same blocks at this corner")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (characterise.CharacteriseError, column_model.ModelError, measure.MeasureError) as failure:
+        sys.exit(f"ramp: {failure}")

@@ -76,8 +76,8 @@ module sar_column_model #(
     endfunction
 
     // tap multiplexers
-    // A select that is not one-hot leaves the plates on the lowest selected tap, as a priority
-    // decode; the logic bench checks one-hot selects on its own.
+    // A select that is not one-hot leaves the plates on the highest selected tap, as a priority
+    // decode. The logic bench checks one-hot selects on its own.
 
     function automatic real high_tap(input logic [3:0] select);
         if (select[3])      return vr4;
