@@ -13,7 +13,7 @@ CORE   := signoff/sar_core.toml
 JOBS   ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup rtl layout layout-picture ramp unit-test signoff test clean
+.PHONY: all setup rtl layout layout-picture plots ramp unit-test signoff test clean
 
 all: rtl layout ramp
 
@@ -41,6 +41,13 @@ test: rtl layout unit-test signoff
 # the committed picture of the drawn core, made by hand and never in CI
 layout-picture: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module} layout/picture.py build/gds/sar_core.gds doc/sar_core_layout.png
+
+# The datasheet's plots, drawn by hand from a finished signoff run of the column and never in CI.
+# RESULTS names that run's output folder.
+RESULTS ?= $(BUILD)/signoff/daubranch_sar
+
+plots: layout-picture
+	$(PYTHON) doc/plots.py $(RESULTS)
 
 # always redrawn, because a fault patches the script and takes only seconds
 layout:
@@ -89,8 +96,8 @@ crossings-blocks: layout
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
-# The ramp takes about 9 minutes at this corner. Its rows are not judged here, because the model's
-# row is not measured until the model is built, so the run passes when the ramp prints its codes.
+# The ramp takes about 10 minutes at this corner, with the model's characterisation. Its rows are
+# not judged here, so the run passes when the ramp prints its codes.
 crossings-ramp: rtl layout
 	mkdir -p $(BUILD)/crossings
 	@run=$(BUILD)/crossings/ramp.ss_1v7_85c; \

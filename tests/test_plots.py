@@ -1,0 +1,55 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import plots  # noqa: E402
+
+RAMP_LOG = """code_row1 = 40    ideal 40.3
+code_row2 = 253    ideal 253.6
+model_code_row1 = 40
+model_code_row2 = 254
+code_err_lsb = 0.6
+"""
+
+
+def test_ramp_rows_pairs_each_row_with_its_model_code():
+    assert plots.ramp_rows(RAMP_LOG) == [(40.3, 40, 40), (253.6, 253, 254)]
+
+
+def test_ramp_rows_refuses_a_missing_model_row():
+    with pytest.raises(plots.PlotError):
+        plots.ramp_rows(RAMP_LOG.replace("model_code_row2 = 254\n", ""))
+
+
+def test_ramp_rows_refuses_a_log_without_codes():
+    with pytest.raises(plots.PlotError):
+        plots.ramp_rows("code_err_lsb = 0.6\n")
+
+
+def test_figure_value_reads_one_printed_figure():
+    assert plots.figure_value("noise_bank_uv = 4.2e+01\nnoise_uv = 1.83e+02\n", "noise_uv") == pytest.approx(183.0)
+
+
+def test_figure_value_refuses_missing_and_repeated_figures():
+    with pytest.raises(plots.PlotError):
+        plots.figure_value("noise_bank_uv = 42\n", "noise_uv")
+    with pytest.raises(plots.PlotError):
+        plots.figure_value("noise_uv = 183\nnoise_uv = 190\n", "noise_uv")
+
+
+def test_figure_value_refuses_a_garbled_number():
+    with pytest.raises(ValueError):
+        plots.figure_value("noise_uv = 1.8.3\n", "noise_uv")
+
+
+def test_run_log_finds_the_corner_folder_and_fails_without_it(tmp_path):
+    folder = tmp_path / "spec" / "noise" / "tt_temp_85"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("noise_uv = 183\n")
+    assert plots.run_log(tmp_path, "noise", "tt", "run.log") == folder / "run.log"
+    with pytest.raises(plots.PlotError):
+        plots.run_log(tmp_path, "noise", "ff_hot", "run.log")
