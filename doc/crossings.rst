@@ -10,6 +10,11 @@ The crossings are configured in ``benches/crossings.toml``, which includes
 ``signoff/daubranch_sar.toml`` and adds the five corners and the three block benches. It lies
 outside ``signoff/``, so CI never runs it.
 
+The figures on this page were taken with the idle branch's rz closing at cycle 13. sar_ctrl now
+closes it at cycle 1 (R26 in the design review table). Of the crossing benches only comp_decision
+was run again, at tt, and it read the same margin_mv (3.34 mV). The branch deck, whose rows the
+change affects, is rerun at the three signed-off corners by CI.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 10 10 14 14 34

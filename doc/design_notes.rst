@@ -142,3 +142,30 @@ benches.
   offset the same way and loads vn, so k and kr agree within 0.25 %.
 - The comparator's script stops with a clash when vp's nfet azi dummy is drawn at 1.6 um, so that
   width was not tried.
+
+Model, logic bench and flow
+---------------------------
+
+- The characterisation first took 64 to 145 s a sample. The 16 tap and bit lines that never move in
+  its transient now share two kit buffers, one a level, and the solver runs KLU with bypass, which
+  left every decision unchanged. reltol 1e-3 would have moved the offsets by up to 0.9 LSB, so it
+  stays at 1e-4.
+- ngspice prints "Too many iterations without convergence" for the first interruption by
+  ``stop when`` in a transient, and "pause requested" for the later ones. The characterisation prints
+  the time of every read and refuses a search whose reads stopped early.
+- A current into one bank plate also moves the shared VrH bus through the tap multiplexer, so each
+  plate's ratio comes from a 9 x 9 solve of all nine plate runs, checked against the bank gain from
+  a run on the vr2 tap.
+- ``signoff sim`` refuses ``--samples 1``. A single mismatch sample is tried with ``--samples 2``.
+- Icarus 13 returned 9 for ``$countones`` of an all-zero expression inside an assignment. The logic
+  bench counts the one-hot selects from a variable.
+- The first logic bench read its expected schedule from sar_ctrl's parameters, so a changed schedule
+  passed (R31). The schedule is now written into the bench.
+- The stock flow hands ABC the SDC's period in ns where ABC expects ps, so the flow sets
+  ``ABC_CLOCK_PERIOD_IN_PS`` to 20000.
+- ``buffer_ports`` chose the kit's delay cell clkdlybuf4s15_1 for the ports, which cost cmp 0.8 ns at
+  the slow corner. The flow names sky130_fd_sc_hd__buf_2.
+- ``sta::worst_slack_cmd`` returns seconds, so the first flow script printed 0.000 ns for every
+  slack. The script parses ``report_worst_slack`` instead.
+- OpenSTA timed a load set after the parasitics wrongly, so the timing script reads the SPEF again
+  after the SDC.

@@ -11,7 +11,9 @@ R16 to R24 come from the landed column: its netlists were read, the ramp's wavef
 examined switch line by switch line, CI was run in a fresh clone, and further stimuli were run at the
 three corners and four crossings. R25 to R29 come from one more reading of the plan as changed by the
 drawn core, with the specification, the changed files and short decks of under a minute each, but
-no ramp, DRC or LVS run. Each finding is listed with the case that fails, its severity, the fix and
+no ramp, DRC or LVS run. R31 to R35 come from a reading of the plan as changed by the model, the
+logic bench, the flow and the idle branch's new rz timing, with the specification, those files, short
+logic runs and short decks. Each finding is listed with the case that fails, its severity, the fix and
 the test or run that covers it. A finding whose part is not built yet names the part, and the part
 stands in ``signoff/pending``.
 
@@ -42,13 +44,15 @@ stands in ``signoff/pending``.
      - major
      - The model takes each branch's offset from a threshold search on sar_core with the bank,
        running the real sequence at the same corner, and carries (1 - kr/k)(vr4 - Vrst).
-     - Not built yet. The model stands in ``signoff/pending`` with this rule in its description.
+     - The model bench finds Vos(A) and Vos(B) in one transient of sar_core with the bank at each
+       corner and sample (``model.vos_a_mv``, ``model.vos_b_mv``), and the ramp's ``model_err_lsb``
+       compares the model with the transistors at every corner.
    * - R3
      - With the model's noise on, 24 conversions over three corners differ by two codes somewhere
        with 71 % probability.
      - major
      - The ramp runs the model with its noise off, and 0.5 LSB of systematic error is budgeted.
-     - Not built yet, with the model.
+     - The ramp's ``model_err_lsb`` (``model_agree``) at the three corners.
    * - R4
      - An inverter in series with dout turns cmp into not dout, and Vrst 1.40 V with Vsig 0.85 V
        converts to 0 instead of 563.
@@ -185,19 +189,24 @@ stands in ``signoff/pending``.
      - major
      - The model's input runs from -20 mV to 1.02 V, and the bench fails when an end transition is
        missing.
-     - Not built yet, with the model.
+     - ``tests/test_model.py`` (a missing T1 or T1023 fails), and ``model_dnl``, ``model_inl`` and
+       ``model_missing`` at ss_cold over 10 samples.
    * - R22
      - With noise off, 8 steps an LSB put every transition on a 0.125 LSB grid, so every sample
        prints the same DNL and INL.
      - major
-     - Every transition is solved in the model to 1/64 LSB.
-     - Not built yet, with the model.
+     - Every transition is solved in the model by bisection to a final interval of 1/123 LSB.
+     - ``tests/test_model.py`` (ideal parameters give every transition within 1/64 LSB), and the
+       spread of ``model.dnl_lsb`` over the samples at ss_cold.
    * - R23
      - Separate decks of one sample draw different mismatch, and a bisection of whole rows costs
        about 21 rows a sample.
      - major
-     - One ngspice run a sample, with a staircase on one bank plate for each branch's offset.
-     - Not built yet, with the model.
+     - One ngspice run a sample holds the AC runs and one transient. Each branch's offset comes from
+       nine decisions of one row, the vr2 tap under every plate moved after each latch by a
+       bisection, to 1/16 LSB.
+     - ``model.characterise_s`` (23 to 40 s a sample on one thread) and the bank fault, caught by
+       ``model_dnl``.
    * - R24
      - A redundant via left out of the layout changes neither LVS nor a capacitance-only extraction.
      - minor
@@ -258,3 +267,45 @@ stands in ``signoff/pending``.
        0.290 fF onto o2p and o2n. comp_decision decides all ten trials right at tt, ss_cold and
        ff_hot, with margin_mv 3.47, 3.66 and 3.38 mV.
      - comp_decision at tt, ss_cold and ff_hot on the extracted core.
+   * - R31
+     - The logic bench took its expected schedule and frame gap from sar_ctrl's own parameters, so a
+       sar_ctrl with the idle rz back at cycle 13 (R26), or with FRAME_GAP at 200 cycles, passed with
+       no failure. After a pause of 4 us such a design would flag a stale row valid and about 41 LSB
+       off (R9).
+     - major
+     - The bench holds the schedule and the frame gap as its own numbers and checks the lines cycle
+       by cycle against them. It also checks that the idle rz closes before azi opens and that each
+       latch comes at least three cycles after its trial, and the PGA moves during a long pause so
+       that a stale sample converts wrongly.
+     - ``logic_bench``, and the azi-before-azs fault. Mutants of sar_ctrl with the idle rz at cycle 13
+       or 10, FRAME_GAP of 0, 9 or 200, or 2 or 3 cycles a decision gave 2 to 464 failures, run once
+       by hand.
+   * - R32
+     - After R26 the comp_decision deck and its notes still closed B's rz at cycle 13, and the branch
+       deck gave the old reason for skipping its second row.
+     - minor
+     - comp_decision follows the new schedule, and reads margin_mv 3.34 mV at tt as before. The
+       branch deck's comment gives the reason that holds, the idle bottom plate's step when rs closes.
+     - comp_decision at tt, run by hand.
+   * - R33
+     - The model's comment said a tap select that is not one-hot leaves the plates on the lowest
+       selected tap, while its decode takes the highest.
+     - minor
+     - The comment now says the highest.
+     - None needed, the decode is unchanged.
+   * - R34
+     - The characterisation's log carries "Too many iterations without convergence" at the first stop
+       of its transient, which no check explained.
+     - minor
+     - ngspice prints that message for the first interruption by ``stop when`` and "pause requested"
+       for the later ones. Each decision prints the time at which it was read, and a run whose reads
+       came late or are missing is refused.
+     - ``tests/test_model.py`` (a search whose reads stopped early fails).
+   * - R35
+     - A model sample took 64 to 145 s in early versions of the characterisation, and the ramp, which
+       runs the same characterisation, would pass its 10 minute budget.
+     - minor
+     - The deck shares the buffers of the lines that never move and uses KLU with bypass, which left
+       every decision unchanged. A sample takes 23 to 40 s alone on one thread, and the ramp at tt
+       took 9.5 minutes with 26 s of characterisation.
+     - ``model.characterise_s``, and the ramp's run time in the CI run named in the README.
