@@ -37,6 +37,9 @@ SEARCH_TAP = 2
 SEARCH_SPAN = 16 * LSB
 DECISIONS = 9
 RESOLUTION = LSB / 16
+# ngspice hands a level to alter and echo with six digits, so each level sits within 0.5 uV of the
+# bisection's own and the last bracket can be up to 1 uV wider than the resolution.
+PRINTED = 1e-6
 LATCH_PERIOD = 2
 READ_DELAY = 1e-9
 
@@ -329,7 +332,7 @@ def threshold(levels, outputs, vdd, side):
                                 f"every decision was {'high' if above else 'low'}")
     if max(below) >= min(above):
         raise CharacteriseError(f"the decisions of branch {side} are not monotonic in the tap level")
-    if min(above) - max(below) > RESOLUTION * 1.001:
+    if min(above) - max(below) > RESOLUTION + PRINTED:
         raise CharacteriseError(f"the search of branch {side} ended {(min(above) - max(below)) / LSB:.3f} LSB wide")
     return (max(below) + min(above)) / 2
 

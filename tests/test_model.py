@@ -355,3 +355,17 @@ def test_bench_figures():
     assert found["ratio_bd"] == pytest.approx(1.0)
     assert found["k"] == pytest.approx((2304.0 - 1152.0 + 1150.2) / 2450.0)
     assert found["kr"] == IDEAL["KR"] and found["dnl_lsb"] == 0.1
+
+
+def test_search_bracket_within_the_printed_digits():
+    # the levels of the sample that first showed it, as ngspice printed them
+    levels = [0.9, 0.892187, 0.896094, 0.898047, 0.899023, 0.899512, 0.899268, 0.899146, 0.899084]
+    outputs = [1.70073, 0.000159, 0.000168, 0.000171, 0.000172, 1.7008, 1.7008, 1.7008, 0.000189]
+    assert characterise.threshold(levels, outputs, VDD, "a") == pytest.approx(0.899115, abs=1e-9)
+
+
+def test_search_bracket_wider_than_the_resolution_fails():
+    levels = [0.9, 0.892187, 0.896094, 0.898047, 0.899023, 0.899512, 0.899268, 0.899146, 0.899023]
+    outputs = [1.70073, 0.000159, 0.000168, 0.000171, 0.000172, 1.7008, 1.7008, 1.7008, 0.000189]
+    with pytest.raises(characterise.CharacteriseError, match="wide"):
+        characterise.threshold(levels, outputs, VDD, "a")

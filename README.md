@@ -83,11 +83,13 @@ comp_decision at ff, 1.7 V, 85 C, is not met and is listed in `signoff/pending`.
 | sar_drv | cells/sar_drv.spice | tap multiplexers, break-before-make reference gates, gate-pair drivers | schematic |
 | sar_core | cells/sar_core.spice, layout/sar_core.tcl | sar_comp, sar_rstbr A and B, and copies of the rc switches on vp | extracted |
 | sar_column | cells/sar_column.spice | the top level that benches include | |
-| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim |
+| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim, Icarus in the logic bench, 290 cells of sky130_fd_sc_hd after the flow |
+| sar_column_model | model/sar_column_model.sv | real-number model of sar_column, driven by sar_ctrl | Icarus |
 
 The row schedule, the ports and the budgets follow daubranch-sar architecture, sections Blocks and
-ports, One row and Budgets, with the changes listed in the design review table. The first
-row after reset, and the first row after a pause of more than 8 spare cycles between rows, are
+ports, One row and Budgets, with the changes listed in the design review table. The idle branch's
+rz closes at cycle 1, while azi holds vn, and its rs at cycle 13, once the PGA is back at the reset
+level (R26). The first row after reset, and the first row after a pause of more than 8 spare cycles between rows, are
 flagged invalid, because the idle branch then holds no reset level or a stale one. A frame that
 starts after a pause therefore begins with a priming row whose code is discarded.
 
@@ -105,25 +107,30 @@ extracted loads, and `make layout-picture` drew `doc/sar_core_layout.png`.
 ## Running it
 
 The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Yosys,
-Magic) and the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which the project
+Magic, OpenROAD), OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, and the
+sign-off command `signoff`, which the project
 uses as its sign-off tool and never changes. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
 bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimulation library, draws the core, runs the ramp at tt
-bash .ci/setup && make test    # unit tests, the logic test, then signoff run on signoff/sar_core.toml and signoff/daubranch_sar.toml
+bash .ci/setup && make test    # unit tests, then signoff run on signoff/sar_core.toml and signoff/daubranch_sar.toml
 ```
 
 `.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and SIGNOFF PASS
 or OPEN on the column. It took 10 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet met and each part not yet
 built. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
-`doc/design_notes.rst`.
+`doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`. Its plots are drawn by `make plots
+RESULTS=<signoff's output folder of the column>` from a finished run, never in CI.
 
 | Bench | File | What it runs |
 |---|---|---|
 | ramp | benches/ramp.py | the whole column with sar_ctrl in d_cosim, one flagged row and 8 levels on alternating branches |
 | branch | benches/branch.spice | sar_core, one reset level through A and through B with sar_ctrl's switch sequence |
 | noise | benches/noise.spice | the column's .noise in the comparing and auto-zero states plus kT/C of every sampled node, an estimate |
+| model | model/bench.py | the model's characterisation in one ngspice run of the extracted core with the bank, then every transition of the model |
+| logic | benches/logic.py | the self-checking bench of sar_ctrl around the model, and the reset test, in Icarus |
+| flow | flow/run.py | the stock OpenROAD flow for sar_ctrl on sky130_fd_sc_hd at 50 MHz, timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate |
 | dac_settle | benches/dac_settle.spice | bank settling and break-before-make of sar_drv |
 | comp_decision | benches/comp_decision.spice | comparator decisions through the real branches after full-scale trials, with the decision margin |
 | logic_smoke | benches/logic_smoke.spice | sar_ctrl through d_cosim with a stand-in comparator |
