@@ -28,13 +28,13 @@ ramp: rtl layout
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core passes outright; the column passes or has every failure pending
+# both configurations must pass outright
 signoff: rtl layout
 	signoff run $(CORE) -j $(JOBS) | tee $(BUILD)/signoff_core.log
 	signoff run $(CONFIG) -j $(JOBS) | tee $(BUILD)/signoff.log
 	@echo "pending:"; cat signoff/pending
 	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF PASS( |$$)'
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF PASS( |$$)'
 
 test: rtl layout unit-test signoff
 

@@ -59,7 +59,7 @@ def pyplot():
 
 def plot_ramp(results, out):
     plt = pyplot()
-    fig, axis = plt.subplots(**FIGURE)
+    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for index, corner in enumerate(CORNERS):
         rows = ramp_rows(run_log(results, "ramp", corner, "command.log").read_text())
         ideal = [row[0] for row in rows]
@@ -72,7 +72,7 @@ def plot_ramp(results, out):
     axis.set_xlabel("(Vrst - Vsig) / LSB")
     axis.set_ylabel("code - (Vrst - Vsig) / LSB")
     axis.set_title("8-level ramp, extracted core and model", fontsize=10)
-    axis.legend(fontsize=7, ncol=3, loc="lower center")
+    axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

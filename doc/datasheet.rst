@@ -1,0 +1,393 @@
+daubranch-sar
+=============
+
+daubranch-sar is a 10-bit successive-approximation ADC for one column of a high-frame-rate
+global-shutter image sensor, in SKY130 at 1.8 V. It converts one pixel row every 1.1 us, reset level
+minus signal level over a 1.0 V span. Two coarse decisions select a pair of taps of a five-tap
+reference ladder, and eight fine decisions on a binary-weighted MIM bank follow. Two reset branches
+take turns. While one serves the conversion of the current pixel, the other samples the next
+pixel's reset level, so reset sampling costs no conversion time. Both branches share one comparator
+and one bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Feature
+     - Value
+   * - Resolution
+     - 10 bits, LSB = (vr4 - vr0) / 1024 = 0.977 mV
+   * - Row period
+     - 1.1 us (55 cycles of a 50 MHz clock)
+   * - Input
+     - reset level 1.38 to 1.42 V, signal 0.40 to 1.42 V, code (Vrst - Vsig) / LSB clipped to 0 and 1023
+   * - Analog supply current
+     - 54.6 uA at tt, 1.8 V, 27 C (extracted core)
+   * - Bank
+     - 255 units and one dummy of 8.4 fF cap_mim_m3_1, about 2.2 pF
+   * - Reset branches
+     - two, each 256 units, mirrored about the comparator's vn input in the drawn core
+   * - Comparator
+     - two diode-loaded preamplifiers with output offset storage, StrongARM latch and SR latch
+   * - Control
+     - one SystemVerilog module, sar_ctrl, 290 cells of sky130_fd_sc_hd after the stock OpenROAD flow
+
+Block diagram
+-------------
+
+::
+
+  vr0..vr4 ──► sar_drv ──── b7..b0, bd ──────────┐
+                 ▲    └──── gate pairs ─┐        │
+                 │                      ▼        ▼
+  vin (PGA) ─────┼────────────────► sar_sample ─► sar_cdac ── vp ──┐
+                 │                                                 ▼
+                 │        ┌─────────────────── sar_core ─────────────────────┐
+  vin, vr4, vcm ─┼──────► │ sar_rstbr A ──┐                                   │
+                 │        │ sar_rstbr B ──┴── vn ──► sar_comp ──► dout ───────┼──► sar_ctrl
+                 │        └───────────────────────────────────────────────────┘
+                 └──────────────────────── control lines ◄────────────────────────┘
+
+While branch X serves, its bottom plate sits on vr4, and the comparator sees
+
+.. math::
+
+   v_p - v_n = k \left( V_{rst} - V_{sig} - \mathrm{code} \cdot \mathrm{LSB} \right)
+             + (k - k_r)(v_{r4} - V_{rst}) + V_{os}(X)
+
+with k and kr the bank's and the branch's share of their top-plate capacitance. k and kr are matched
+within 0.25 % on the extracted core, so the second term stays under 0.1 LSB over the reset range.
+sar_ctrl keeps a trial bit when dout is high (vp above vn).
+
+Pins
+----
+
+sar_column, the analog column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Type
+     - Function
+   * - vin
+     - analog in
+     - PGA output, reset level then signal level in every row
+   * - vr0 .. vr4
+     - analog in
+     - reference ladder taps, 0.40, 0.65, 0.90, 1.15 and 1.40 V
+   * - vcm
+     - analog in
+     - top-plate common mode, 1.0 V
+   * - ibias
+     - analog in
+     - 5 uA into the column's own diode-connected NMOS
+   * - samp, conv, dl7 .. dl0, th3 .. th0, tl3 .. tl0
+     - logic in
+     - bank sampling, reference switches, bit planes on VrL, tap selects
+   * - rs_a, rh_a, rz_a, rc_a, rs_b, rh_b, rz_b, rc_b
+     - logic in
+     - branch switches (reset sample, hold on vr4, top plate to vcm, top plate to vn)
+   * - azi, azs, latch
+     - logic in
+     - comparator input switches, storage clamps, latch clock
+   * - dout
+     - logic out
+     - comparator decision, high when vp is above vn
+   * - avdd, avss
+     - supply
+     - 1.7 to 1.9 V analog supply and ground
+
+sar_ctrl, the control logic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n, row
+     - in
+     - 50 MHz clock, asynchronous reset, row start (one clock cycle high)
+   * - cmp
+     - in
+     - comparator decision, from dout
+   * - code[9:0], valid
+     - out
+     - result of the last row, valid low for a row that has no fresh reset sample
+   * - branch
+     - out
+     - branch serving the current conversion, 0 for A
+   * - samp, conv, dl[7:0], th[3:0], tl[3:0]
+     - out
+     - bank and reference lines to sar_column
+   * - rs, rh, rz, rc of A and B, azi, azs, latch
+     - out
+     - branch and comparator lines to sar_column
+
+Every control line passes a sky130_fd_sc_hd__buf_2 on the logic supply before it reaches
+sar_column.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply, avdd and the logic supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -20 to 85 C
+   * - Ladder taps
+     - 200 ohm source impedance each, no local decoupling
+   * - vcm
+     - 1.0 V behind 500 ohm
+   * - PGA output
+     - 2 kohm source impedance, settled within 20 ns edges
+   * - Clock
+     - 50 MHz
+   * - Process corners signed off
+     - tt at 1.8 V and 27 C, ss at 1.7 V and -20 C with passives high, ff at 1.9 V and 85 C with
+       passives low
+
+Row timing
+----------
+
+A row is 55 cycles of clk. Branch Y serves pixel n+1 and branch X is idle. The rows alternate the
+branches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Phase
+     - Cycles
+     - Switches
+   * - S
+     - 0 to 7
+     - samp, azi and azs on. The bank tracks Vsig(n+1). Y has rc on with its bottom plate floating.
+       X closes rz at cycle 1, while azi holds vn.
+   * - Release
+     - 8 to 10
+     - azs opens at cycle 8, azi at 9 and samp at 10.
+   * - Coarse
+     - 11 to 18
+     - conv and Y's rh on. All plates on vr2, then on vr1 or vr3. X closes rs at cycle 13, once the
+       PGA is back at the reset level.
+   * - Fine
+     - 19 to 50
+     - eight decisions between VrH and VrL, the latch high on the last cycle of each four.
+   * - End
+     - 51 to 54
+     - X opens rz at cycle 51 and rs at 52, Y's rc and rh open at 51, the code is latched. The
+       branches swap at the next row.
+
+The first row after reset has no sampled reset level and is flagged invalid. A row that starts
+more than 8 cycles after the previous row's scheduled end is flagged too, because its reset sample
+is stale. A frame that starts after a pause therefore begins with a priming row whose code is
+discarded.
+
+Real-number model
+-----------------
+
+``model/sar_column_model.sv`` models sar_column in SystemVerilog with real inputs for vin, the taps
+and vcm, and sar_ctrl drives it through the same lines as the transistors. It holds Vsig when samp
+falls and each branch's Vrst when its rs falls. At each rising edge of latch it forms
+
+.. math::
+
+   v_p = v_{cm} + \sum_i C_i (V_i - V_{sig}) / C_{top}, \qquad
+   v_n = v_{cm} + k_r (v_{r4} - V_{rst}(X))
+
+with V_i the tap under plate i (the dummy stays on VrH), and decides
+cmp = (vp - vn + Vos(X) + n > 0). Its parameters are
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Meaning and source
+   * - C_BIT7 .. C_BIT0, C_DUMMY, C_TOP
+     - the bank's capacitances in fF. The ratios come from AC runs of sar_cdac with sar_core, one
+       bottom plate driven at a time, and C_TOP from a current probe at vp while converting.
+   * - KR
+     - the branch gain, from an AC run on vr4 with branch A serving
+   * - VOS_A, VOS_B
+     - each branch's offset, from nine comparator decisions of one row on sar_core with the bank,
+       which runs the real sequence (reset sampling, S, release, rh on). The vr2 tap under every
+       plate is moved after each latch by a bisection, to 1/16 LSB.
+   * - NOISE, SEED
+     - rms noise at the input and the seed of its Gaussian draw
+
+``model/characterise.py`` makes all of these in one ngspice run of the extracted core at the
+corner and mismatch sample, so that they share one mismatch draw. The model bench then solves every
+transition level T1 to T1023 of each branch in the model by bisection, with Vrst = 1.40 V and Vrst -
+Vsig from -20 mV to 1.02 V, and takes DNL over codes 1 to 1022 and INL against the end-point line.
+
+The model's noise was off in every figure of this datasheet, because the linearity runs and the
+comparison with the ramp need a deterministic model. The model bench does not compute a noise
+sigma. A run with the noise on would take the noise row's estimate.
+
+Results
+-------
+
+Each line of the table is one view. The schematic line is the column with estimated wire loads
+before the core was drawn, from ``.ci/run`` at commit 92c0fe9. The extracted line is the column
+with the drawn core's capacitance extraction and the other blocks as schematics, and the model line
+is the real-number model with parameters from that extraction, both from ``.ci/run`` in a fresh
+clone at commit 56d8995 (signoff 1.6c). The noise figures are estimates from .noise in the comparing
+and auto-zero states plus kT/C, not transient noise runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 14 14 14
+
+   * - Quantity
+     - Limit
+     - View
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code error on the 8-level ramp
+     - 16 LSB
+     - schematic
+     - 2.8 LSB
+     - 0.5 LSB
+     - 6.3 LSB
+   * -
+     -
+     - extracted
+     - 0.6 LSB
+     - 1.7 LSB
+     - 0.8 LSB
+   * - Mean code offset on the ramp
+     - none
+     - extracted
+     - -0.33 LSB
+     - -1.45 LSB
+     - +0.55 LSB
+   * - Fit error on 8 levels, alternating branches
+     - 1.5 LSB
+     - schematic
+     - 0.25 LSB
+     - 0.52 LSB
+     - 0.62 LSB
+   * -
+     -
+     - extracted
+     - 0.62 LSB
+     - 0.25 LSB
+     - 0.25 LSB
+   * - Row period
+     - 1.2 us
+     - extracted
+     - 1.1 us
+     - 1.1 us
+     - 1.1 us
+   * - Analog supply current
+     - 120 uA at tt
+     - schematic
+     - 52.0 uA
+     -
+     -
+   * -
+     -
+     - extracted
+     - 54.6 uA
+     -
+     -
+   * - Branch A minus B, mean +- 3 sigma of 30 samples
+     - +-2 mV
+     - schematic
+     - -0.072 to 0.068 mV
+     - -0.040 to 0.037 mV
+     - -0.092 to 0.092 mV
+   * -
+     -
+     - extracted
+     - -0.082 to 0.110 mV
+     - -0.043 to 0.073 mV
+     - -0.134 to 0.164 mV
+   * - Input-referred noise at 85 C, estimate
+     - 350 uV
+     - schematic
+     - 190 uV
+     - 182 uV
+     - 202 uV
+   * -
+     -
+     - extracted
+     - 183 uV
+     - 176 uV
+     - 192 uV
+   * - Largest model code minus transistor code on the ramp
+     - 1 LSB
+     - model against extracted
+     - 1 LSB
+     - 0 LSB
+     - 0 LSB
+   * - Largest DNL over 10 mismatch samples
+     - 0.8 LSB
+     - model
+     -
+     - 0.082 LSB
+     -
+   * - Largest INL over 10 mismatch samples, end-point line
+     - 1.5 LSB
+     - model
+     -
+     - 0.060 LSB
+     -
+   * - Missing codes over 10 mismatch samples
+     - 0
+     - model
+     -
+     - 0
+     -
+
+In the extracted run the ramp converted the ideal codes 40.3, 253.6, 258.4, 509.7, 514.2, 765.5,
+770.3 and 990.6 to 40, 253, 258, 510, 514, 765, 770 and 990 at tt, and the model to 40, 254, 258,
+510, 514, 766, 770 and 991. At ss_cold and ff_hot the model's codes equal the transistors' on every
+row. The model bench's offsets at ss_cold lay between -2.97 and +1.81 mV over the 10 samples, with
+A and B within one search step (0.06 mV) of each other, kr between 0.9418 and 0.9422 and k between
+0.9430 and 0.9435.
+
+sar_ctrl passed its self-checking bench with no failure in 2549 checks and left no unknown output
+bit after reset in Icarus. The stock OpenROAD flow placed it as 290 cells on sky130_fd_sc_hd with no
+routing violation, and with the 5 % derate the worst setup slack was 1.976 ns (ss_100C_1v60) and the
+worst hold slack 0.216 ns (ff_n40C_1v95).
+
+.. image:: ramp_codes.png
+
+.. image:: model_linearity.png
+
+The model's DNL dips at the fine MSB transition of each tap pair (codes 128, 384, 640 and 896),
+where bit 7 meets bits 6 to 0, and bit 7 is 128.5 units in this sample. The INL repeats over each
+256-code segment, because the fine bank's span and the tap spacing differ by about 0.1 LSB.
+
+.. image:: noise_terms.png
+
+.. image:: sar_core_layout.png
+
+Limits of the design
+--------------------
+
+- The row period is 1.1 us. The 0.9 us schedule of the stretch row is not supported by sar_ctrl.
+- The codes are before trim. The mean code offset lies between -1.45 and +0.55 LSB over the three
+  corners on the extracted core, and the comparator's residual offset spreads over about +-3 mV
+  with mismatch in the model bench.
+- A frame that starts after a pause of more than 8 spare cycles begins with a priming row whose code
+  is flagged invalid.
+- At ff, 1.7 V and 85 C the off low-Vt pfets on vp leak about 4 nA while a full-scale trial holds vp
+  at 1.47 V. A decision bench there decided 8 of 10 small trials right. In a conversion this is
+  estimated at 0.16 LSB on codes near the top, and it is not mended.
+- The crossing corners (ss at 1.7 V and 85 C, ff at 1.7 V and 85 C, ff at 1.9 V and -20 C, and
+  passives high and low at tt) were run once on the block benches, with the idle rz still closing at
+  cycle 13. They are recorded in ``crossings.rst``.
+- The bank and the drivers are schematics with estimated wire loads. Only sar_core is drawn.

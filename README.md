@@ -24,15 +24,15 @@ the signal level over a 1.0 V span.
 ## Results
 
 The limits are the specification's. Each row has one line a view: the schematic with estimated wire
-loads, before the core was drawn, and the drawn core's extraction with the rest of the column as
-schematics.
+loads, before the core was drawn; the drawn core's extraction with the rest of the column as
+schematics; and the real-number model, whose parameters come from the extracted core.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
 | Code error on the 8-level ramp (function_tt, function) | 16 LSB | schematic | 2.8 LSB | 0.5 LSB | 6.3 LSB | 9.7 LSB |
-| | | extracted | 0.7 LSB | 1.7 LSB | 0.8 LSB | 14.3 LSB |
+| | | extracted | 0.6 LSB | 1.7 LSB | 0.8 LSB | 14.3 LSB |
 | Mean code offset on the ramp (code_offset_lsb, no limit, aim +-2 LSB) | | schematic | +2.6 LSB | -0.1 LSB | +5.7 LSB | |
-| | | extracted | -0.1 LSB | -1.5 LSB | +0.6 LSB | |
+| | | extracted | -0.33 LSB | -1.45 LSB | +0.55 LSB | |
 | Row period (row_period) | 1.2 us | schematic | 1.1 us | 1.1 us | 1.1 us | 0.1 us |
 | | | extracted | 1.1 us | 1.1 us | 1.1 us | 0.1 us |
 | Row period, stretch (row_period_stretch) | 0.9 us | schematic | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us |
@@ -42,35 +42,41 @@ schematics.
 | Analog supply current (idd) | 120 uA | schematic | 52.0 uA | | | 68 uA |
 | | | extracted | 54.6 uA | | | 65 uA |
 | Branch A minus B, mean +- 3 sigma of 30 samples (branch_diff) | +-2 mV | schematic | -0.072 to 0.068 mV | -0.040 to 0.037 mV | -0.092 to 0.092 mV | 1.91 mV |
-| | | extracted | -0.093 to 0.123 mV | -0.051 to 0.085 mV | -0.150 to 0.183 mV | 1.82 mV |
-| Branch A minus B on the core alone, no mismatch (branch_core, the project's own) | +-0.5 mV | extracted | 0.014 mV | 0.017 mV | 0.012 mV | 0.48 mV |
+| | | extracted | -0.082 to 0.110 mV | -0.043 to 0.073 mV | -0.134 to 0.164 mV | 1.84 mV |
+| Branch A minus B on the core alone, no mismatch (branch_core, the project's own) | +-0.5 mV | extracted | 0.009 mV | 0.018 mV | 0.009 mV | 0.48 mV |
 | Input-referred noise at 85 C, estimate (noise) | 350 uV | schematic | 190 uV | 182 uV | 202 uV | 148 uV |
 | | | extracted | 183 uV | 176 uV | 192 uV | 158 uV |
 | Input-referred noise at 85 C, stretch (noise_stretch) | 250 uV | schematic | 190 uV | 182 uV | 202 uV | 48 uV |
 | | | extracted | 183 uV | 176 uV | 192 uV | 58 uV |
-| Model against transistor codes (model_agree) | 1 LSB | model | | | | not built |
-| Model DNL, INL and missing codes at ss_cold | 0.8, 1.5 LSB, 0 | model | | | | not built |
-| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 ns | | | | | not built |
+| Model against transistor codes on the ramp (model_agree) | 1 LSB | model against extracted | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
+| Model DNL, worst of 10 samples (model_dnl) | 0.8 LSB | model | | 0.082 LSB | | 0.72 LSB |
+| Model INL, end-point line, worst of 10 samples (model_inl) | 1.5 LSB | model | | 0.060 LSB | | 1.44 LSB |
+| Missing codes of the model, 10 samples (model_missing) | 0 | model | | 0 | | |
+| Logic bench failures (logic_bench) and unknown outputs after reset (logic_reset) | 0 and 0 | RTL in Icarus | 0 and 0 | | | |
+| Routing violations (flow_routed) | 0 | routed sar_ctrl | 0 | | | |
+| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | 1.976 ns at ss_100C_1v60, 0.216 ns at ff_n40C_1v95 | | | 0.216 ns |
 
 The schematic lines come from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
-`.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21, on schematic netlists with
-estimated wire loads. The extracted lines come from `.ci/run` in a fresh clone of main at commit
-4fbe14b on 2026-12-22 with an empty HOME (signoff 1.6c). Earlier runs at 9540b5a and 25be546, whose
-layouts draw the same geometry, gave the same figures. `signoff run signoff/sar_core.toml` gave SIGNOFF
-PASS (DRC, LVS, branch_core and the layout fault) and `signoff run signoff/daubranch_sar.toml`
-SIGNOFF OPEN, with every failure on the pending list. The whole run took 10 minutes on 8 cores, and
-each ramp 485 to 544 s of one thread, within the plan's 10-minute budget. In the run at 25be546 the
-ramps took 559 to 611 s, with the branch samples sharing the cores. In both views the noise is an estimate from .noise in the comparing and
-auto-zero states plus kT/C, not a transient noise run.
+`.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21. The extracted, model, logic and
+flow lines come from `.ci/run` in a fresh clone of main at commit 56d8995 on 2026-12-22 with an
+empty HOME (signoff 1.6c). `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
+signoff/daubranch_sar.toml` gave SIGNOFF PASS. The whole run took 14 minutes on 8 cores. Each ramp,
+which now includes the model's characterisation at its corner, took 457 to 573 s of one thread in
+runs of the same code by `signoff sim`, and a model sample 26 to 34 s of characterisation plus about
+12 s of Icarus. In every view the noise is an estimate from .noise in the comparing and auto-zero
+states plus kT/C, not a transient noise run.
 
 In the extracted run the ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4,
-509.7, 514.2, 765.5, 770.3 and 990.6) to 41, 254, 258, 510, 514, 765, 770 and 990, with the first
-row flagged and the branches swapping on every row. The noise deck's bank and branch gains k and kr
-agree within 0.16 to 0.25 %. The storage-cap fault and the layout fault were both caught.
+509.7, 514.2, 765.5, 770.3 and 990.6) to 40, 253, 258, 510, 514, 765, 770 and 990, with the first
+row flagged and the branches swapping on every row, and the model converted them to 40, 254, 258,
+510, 514, 766, 770 and 991. At ss_cold and ff_hot the model's codes equal the transistors'. The
+model's noise was off in every run. The four planted faults were caught: the storage caps by the
+noise row, the bank unit by model_dnl, azi before azs by logic_bench, and the layout fault by LVS of
+the drawn core.
 
-The model rows, the logic bench and the flow are not built yet, and stand in `signoff/pending`
-with the other open items. The corner crossings are recorded in `doc/crossings.rst`. One case there,
-comp_decision at ff, 1.7 V, 85 C, is not met and is listed in `signoff/pending`.
+`signoff/pending` holds one project row, a corner crossing that is not mended, which gates nothing
+in the column's run. The corner crossings
+are recorded in `doc/crossings.rst` and the datasheet is `doc/datasheet.rst`.
 
 ## Blocks
 
@@ -117,9 +123,9 @@ bash .ci/setup && make         # installs the packages, builds sar_ctrl's cosimu
 bash .ci/setup && make test    # unit tests, then signoff run on signoff/sar_core.toml and signoff/daubranch_sar.toml
 ```
 
-`.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and SIGNOFF PASS
-or OPEN on the column. It took 10 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet met and each part not yet
-built. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
+`.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and on the column.
+It took 14 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
+met. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`. Its plots are drawn by `make plots
 RESULTS=<signoff's output folder of the column>` from a finished run, never in CI.
 
