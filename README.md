@@ -60,7 +60,7 @@ The schematic lines come from one `signoff run signoff/daubranch_sar.toml` (sign
 `.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21. The extracted, model, logic and
 flow lines come from `.ci/run` in a fresh clone of main at commit 56d8995 on 2026-12-22 with an
 empty HOME (signoff 1.6c). `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
-signoff/daubranch_sar.toml` gave SIGNOFF PASS. The whole run took 14 minutes on 8 cores. Each ramp,
+signoff/daubranch_sar.toml` gave SIGNOFF PASS. The whole run took 14 minutes on 8 cores. A second `.ci/run` at 92b443e, whose code differs only in requiring SIGNOFF PASS on the column, gave the same values and verdicts in 14 minutes, and `bash .ci/setup && make` in a fresh clone with an empty HOME exited 0 after 10 minutes. Each ramp,
 which now includes the model's characterisation at its corner, took 457 to 573 s of one thread in
 runs of the same code by `signoff sim`, and a model sample 26 to 34 s of characterisation plus about
 12 s of Icarus. In every view the noise is an estimate from .noise in the comparing and auto-zero
