@@ -61,6 +61,13 @@ def schedule(text=None):
     """sar_ctrl's row schedule in cycles, read from the parameters of its source."""
     text = CONTROL.read_text() if text is None else text
     found = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text)}
+    cycles = re.search(r"parameter\s+logic\s*\[39:0\]\s*DECISION_CYCLES\s*=\s*\{([^}]*)\}", text)
+    if cycles:
+        # written with the last decision first, as a concatenation of 4-bit fields
+        fields = re.findall(r"4'd(\d+)", cycles.group(1))
+        if len(fields) != ROW_DECISIONS:
+            raise CharacteriseError(f"sar_ctrl's DECISION_CYCLES holds {len(fields)} fields, not {ROW_DECISIONS}")
+        found["DECISION_CYCLES"] = [int(field) for field in reversed(fields)]
     missing = [name for name in SCHEDULE if name not in found]
     if missing:
         raise CharacteriseError(f"sar_ctrl has no parameter {', '.join(missing)}")
@@ -78,7 +85,7 @@ class Row:
         self.conv_start = start + timing["CONV_START"]
         self.conv_end = self.conv_start + DECISIONS * LATCH_PERIOD
         # The idle branch opens rz and rs, and the row ends, as many cycles after the conversion as in sar_ctrl.
-        after = self.conv_end - timing["CONV_START"] - ROW_DECISIONS * timing["DECISION_CYCLES"]
+        after = self.conv_end - timing["CONV_START"] - sum(timing["DECISION_CYCLES"])
         self.rz_off = after + timing["IDLE_RZ_OFF"]
         self.rs_off = after + timing["IDLE_RS_OFF"]
         self.end = after + timing["ROW_CYCLES"]
@@ -104,7 +111,7 @@ class Row:
 def lead_in(timing):
     """Spans of the cycles before a's row, the tail of a row in which b served while a sampled its
     reset level, and the cycle where a's row starts."""
-    after = 1 - timing["CONV_START"] - ROW_DECISIONS * timing["DECISION_CYCLES"]
+    after = 1 - timing["CONV_START"] - sum(timing["DECISION_CYCLES"])
     spans = {"rc_b": [(0, 1)], "rh_b": [(0, 1)],
              "rz_a": [(0, after + timing["IDLE_RZ_OFF"])], "rs_a": [(0, after + timing["IDLE_RS_OFF"])]}
     return spans, after + timing["ROW_CYCLES"]

@@ -81,7 +81,7 @@ module model_tb #(
         served_by_b = branch;
         wait_cycle(dut.CONV_START);
         vin = next_reset;
-        wait_cycle(dut.CONV_START + DECISIONS * dut.DECISION_CYCLES + 1);
+        wait_cycle(dut.CONV_END + 1);
         result       = code;
         result_valid = valid;
         rows++;

@@ -1,18 +1,21 @@
 `timescale 1ns / 1ps
 
 module sar_ctrl #(
-    parameter int ROW_CYCLES      = 55,
+    parameter int ROW_CYCLES      = 45,
     parameter int AZS_FALL        = 8,
     parameter int AZI_FALL        = 9,
     parameter int SAMP_FALL       = 10,
     parameter int CONV_START      = 11,
-    parameter int DECISION_CYCLES = 4,
+    // Cycles of each decision, four bits a decision with the first coarse one lowest. Both coarse
+    // trials move the whole bank, and the second must recover from up to half the span, so they get
+    // a cycle more than the fine ones.
+    parameter logic [39:0] DECISION_CYCLES = {4'd3, 4'd3, 4'd3, 4'd3, 4'd3, 4'd3, 4'd3, 4'd3, 4'd4, 4'd4},
     // The idle branch's rz closes while azi holds vn, so its top plate's step to vcm does not
     // couple onto vn through the rc switch during a decision. Its rs waits for the reset level.
     parameter int IDLE_RZ_ON      = 1,
     parameter int IDLE_RS_ON      = 13,
-    parameter int IDLE_RZ_OFF     = 51,
-    parameter int IDLE_RS_OFF     = 52,
+    parameter int IDLE_RZ_OFF     = 43,
+    parameter int IDLE_RS_OFF     = 44,
     // The idle branch's reset sample goes stale in a pause between frames. A row that starts
     // more than FRAME_GAP cycles after the previous row's scheduled end is flagged invalid, so a
     // frame that starts after a pause begins with a priming row whose code is discarded.
@@ -44,9 +47,21 @@ module sar_ctrl #(
 );
 
     localparam int DECISIONS = 10;
-    localparam int CONV_END  = CONV_START + DECISIONS * DECISION_CYCLES;
     localparam int STALE     = ROW_CYCLES + FRAME_GAP;
     localparam int CW        = $clog2(STALE + 1);
+
+    // first cycle after each decision
+    function automatic logic [DECISIONS*CW-1:0] decision_ends();
+        int cycle;
+        cycle = CONV_START;
+        for (int k = 0; k < DECISIONS; k++) begin
+            cycle += int'(DECISION_CYCLES[4*k +: 4]);
+            decision_ends[CW*k +: CW] = CW'(cycle);
+        end
+    endfunction
+
+    localparam logic [DECISIONS*CW-1:0] DECISION_END = decision_ends();
+    localparam int CONV_END = int'(DECISION_END[CW*(DECISIONS-1) +: CW]);
 
     // Every register resets to zero, so the power-up state of the cosimulation, which never sees
     // a reset edge when rst_n starts low, is the reset state. th and tl are therefore stored with
@@ -101,9 +116,10 @@ module sar_ctrl #(
     // phase decode for the coming cycle
 
     logic in_sample, in_azs, in_azi, in_conv, serve_rc, idle_rz, idle_rs, latch_next, decide;
-    logic [CW-1:0] conv_step;
+    logic [3:0] decision;
+    logic       deciding;
 
-    assign conv_step  = next_cycle - CW'(CONV_START);
+    assign deciding   = decision < 4'(DECISIONS);
     assign in_sample  = next_counting && next_cycle < CW'(SAMP_FALL);
     assign in_azs     = next_counting && next_cycle < CW'(AZS_FALL);
     assign in_azi     = next_counting && next_cycle < CW'(AZI_FALL);
@@ -111,11 +127,21 @@ module sar_ctrl #(
     assign serve_rc   = next_counting && next_cycle < CW'(CONV_END);
     assign idle_rz    = next_counting && next_cycle >= CW'(IDLE_RZ_ON) && next_cycle < CW'(IDLE_RZ_OFF);
     assign idle_rs    = next_counting && next_cycle >= CW'(IDLE_RS_ON) && next_cycle < CW'(IDLE_RS_OFF);
-    assign latch_next = in_conv && (conv_step % CW'(DECISION_CYCLES) == CW'(DECISION_CYCLES - 1));
-    assign decide     = next_counting && next_cycle > CW'(CONV_START) && next_cycle <= CW'(CONV_END)
-                        && (conv_step % CW'(DECISION_CYCLES) == '0);
+    assign latch_next = in_conv && deciding && next_cycle == DECISION_END[CW*decision +: CW] - 1'b1;
+    assign decide     = next_counting && !row_start && deciding && next_cycle == DECISION_END[CW*decision +: CW];
 
     // switch outputs
+    // The latch fires on the falling edge in the last cycle of its decision, so the comparator gets
+    // half a cycle more to settle, and is reset at the rising edge where cmp is taken.
+
+    logic latch_rise, latch_fall;
+
+    assign latch = latch_rise && latch_fall;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) latch_fall <= 1'b0;
+        else        latch_fall <= latch_rise;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -123,7 +149,7 @@ module sar_ctrl #(
             azs   <= 1'b0;
             azi   <= 1'b0;
             conv  <= 1'b0;
-            latch <= 1'b0;
+            latch_rise <= 1'b0;
             rs_a  <= 1'b0;
             rh_a  <= 1'b0;
             rz_a  <= 1'b0;
@@ -137,7 +163,7 @@ module sar_ctrl #(
             azs   <= in_azs;
             azi   <= in_azi;
             conv  <= in_conv;
-            latch <= latch_next;
+            latch_rise <= latch_next;
             rc_a  <= !next_branch && serve_rc;
             rh_a  <= !next_branch && in_conv;
             rz_a  <= next_branch && idle_rz;
@@ -153,7 +179,6 @@ module sar_ctrl #(
     // cmp comes straight from the comparator's SR latch, which holds it across the sampling edge,
     // so it is used without a synchroniser to keep the decision to one cycle.
 
-    logic [3:0] decision;
     logic [3:0] th_stored, tl_stored;
     logic       coarse_high;
     logic [1:0] coarse;
