@@ -40,7 +40,6 @@ RESOLUTION = LSB / 16
 # ngspice hands a level to alter and echo with six digits, so each level sits within 0.5 uV of the
 # bisection's own and the last bracket can be up to 1 uV wider than the resolution.
 PRINTED = 1e-6
-LATCH_PERIOD = 2
 READ_DELAY = 1e-9
 
 PLATES = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd"]
@@ -83,15 +82,18 @@ class Row:
         self.start = start
         self.timing = timing
         self.conv_start = start + timing["CONV_START"]
-        self.conv_end = self.conv_start + DECISIONS * LATCH_PERIOD
+        # each search decision takes the cycles of a fine decision, its latch in the last half cycle
+        self.period = timing["DECISION_CYCLES"][-1]
+        self.conv_end = self.conv_start + DECISIONS * self.period
         # The idle branch opens rz and rs, and the row ends, as many cycles after the conversion as in sar_ctrl.
         after = self.conv_end - timing["CONV_START"] - sum(timing["DECISION_CYCLES"])
         self.rz_off = after + timing["IDLE_RZ_OFF"]
         self.rs_off = after + timing["IDLE_RS_OFF"]
         self.end = after + timing["ROW_CYCLES"]
 
-    def latches(self):
-        return [self.conv_start + decision * LATCH_PERIOD + LATCH_PERIOD - 1 for decision in range(DECISIONS)]
+    def decision_ends(self):
+        """Cycles at whose rising edge each decision is taken and the latch falls."""
+        return [self.conv_start + (decision + 1) * self.period for decision in range(DECISIONS)]
 
     def intervals(self):
         timing, start = self.timing, self.start
@@ -104,7 +106,7 @@ class Row:
             f"rh_{self.side}": [(self.conv_start, self.conv_end)],
             f"rz_{self.idle}": [(start + timing["IDLE_RZ_ON"], self.rz_off)],
             f"rs_{self.idle}": [(start + timing["IDLE_RS_ON"], self.rs_off)],
-            "latch": [(cycle, cycle + 1) for cycle in self.latches()],
+            "latch": [(end - 0.5, end) for end in self.decision_ends()],
         }
 
 
@@ -182,7 +184,7 @@ def core_view(netlist):
 
 def read_times(timing):
     """When each decision of each branch is read, in seconds."""
-    return {row.side: [(cycle + 1) * CLOCK + READ_DELAY for cycle in row.latches()] for row in rows(timing)}
+    return {row.side: [end * CLOCK + READ_DELAY for end in row.decision_ends()] for row in rows(timing)}
 
 
 def deck(header, netlist, vdd, netlist_text="", timing=None):

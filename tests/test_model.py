@@ -20,6 +20,7 @@ import ramp  # noqa: E402
 
 VDD = 1.8
 LSB = column_model.LSB
+# the printed values of one characterisation of the extracted core at tt on the 45-cycle row
 TT_LOG = (CASES / "characterise_tt.log").read_text()
 
 # exactly binary bank with kr equal to the bank gain, so the model's transitions sit at k LSB
@@ -138,6 +139,10 @@ def test_ngspice_failure_fails():
 def test_schedule_from_sar_ctrl():
     timing = characterise.schedule()
     assert timing["AZS_FALL"] < timing["AZI_FALL"] < timing["SAMP_FALL"] <= timing["CONV_START"]
+    assert timing["DECISION_CYCLES"] == [4, 4, 3, 3, 3, 3, 3, 3, 3, 3]
+    assert timing["CONV_START"] + sum(timing["DECISION_CYCLES"]) < timing["ROW_CYCLES"] == 45
+    with pytest.raises(characterise.CharacteriseError, match="fields"):
+        characterise.schedule(characterise.CONTROL.read_text().replace("4'd4, 4'd4}", "4'd4}"))
     with pytest.raises(characterise.CharacteriseError, match="IDLE_RS_ON"):
         characterise.schedule(characterise.CONTROL.read_text().replace("IDLE_RS_ON", "IDLE_RS_START"))
 
@@ -159,8 +164,12 @@ def test_row_sequence():
         assert off("azs", row.start) + 1 == off("azi", row.start) == off("samp", row.start) - 1
         assert on("conv", row.start) == on(f"rh_{row.side}", row.start) > off("samp", row.start)
         assert on(f"rc_{row.side}", row.start) == row.start
-        latches = [start for start, end in spans["latch"] if row.conv_start <= start < row.conv_end]
+        latches = [(start, end) for start, end in spans["latch"] if row.conv_start <= start < row.conv_end]
         assert len(latches) == characterise.DECISIONS
+        # the latch fires on the falling edge in the last cycle of a fine decision
+        assert all(end - start == 0.5 for start, end in latches)
+        assert [end for start, end in latches] == row.decision_ends()
+        assert row.decision_ends()[0] - row.conv_start == timing["DECISION_CYCLES"][-1]
     # each branch sampled its reset level, rz opening before rs, before it serves
     assert off("rz_a", 0) < off("rs_a", 0) < first.start
     assert off("rz_b", first.start) < off("rs_b", first.start) < second.start
