@@ -1,6 +1,7 @@
 """Datasheet plots from the run folders that signoff leaves. Run by `make plots`, never in CI."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -11,6 +12,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import column_model  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+SPAN = 1.0
+CODES = 1024
 NOISE_TERMS = ["noise_cmp_uv", "noise_az_uv", "noise_store_uv", "noise_latch_uv", "noise_bank_uv",
                "noise_branch_uv", "noise_vn_uv", "noise_bottom_uv"]
 NOISE_LABELS = ["pre1 and pre2\ncomparing", "pre1\nauto-zero", "storage\ncaps", "latch", "bank\nkT/C",
@@ -116,6 +119,27 @@ def plot_noise(results, out):
     plt.close(fig)
 
 
+def figure_of_merit(energy_pj, noise_uv):
+    """ENOB from the noise estimate and quantization, and the energy per conversion step in fJ.
+
+    A full-scale sine of the 1.0 V span against the rms of the noise and the quantization step."""
+    if not energy_pj > 0 or not noise_uv > 0:
+        raise PlotError(f"energy {energy_pj} pJ and noise {noise_uv} uV must both be positive")
+    step = SPAN / CODES
+    error = ((noise_uv * 1e-6) ** 2 + step ** 2 / 12) ** 0.5
+    snr_db = 20 * math.log10(SPAN / (2 * math.sqrt(2)) / error)
+    enob = (snr_db - 1.76) / 6.02
+    return enob, energy_pj * 1e3 / 2 ** enob
+
+
+def energy_lines(results):
+    """The row energy of the ramp and the noise estimate at tt, with the figure of merit."""
+    energy = figure_value(run_log(results, "ramp", "tt", "command.log").read_text(), "e_row_pj")
+    noise = figure_value(run_log(results, "noise", "tt", "run.log").read_text(), "noise_uv")
+    enob, fom = figure_of_merit(energy, noise)
+    return [f"e_row_pj = {energy:.4g}", f"noise_uv = {noise:.4g}", f"enob = {enob:.3f}", f"fom_fj = {fom:.4g}"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("results", type=Path, help="signoff's output folder of the column, e.g. build/signoff/daubranch_sar")
@@ -125,6 +149,7 @@ def main():
         plot_ramp(args.results, ROOT / "doc" / "ramp_codes.png")
         plot_linearity(args.results, ROOT / "doc" / "model_linearity.png", args.sample)
         plot_noise(args.results, ROOT / "doc" / "noise_terms.png")
+        print("\n".join(energy_lines(args.results)))
     except (PlotError, column_model.ModelError, OSError) as failure:
         sys.exit(f"plots: {failure}")
 

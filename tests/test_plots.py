@@ -53,3 +53,25 @@ def test_run_log_finds_the_corner_folder_and_fails_without_it(tmp_path):
     assert plots.run_log(tmp_path, "noise", "tt", "run.log") == folder / "run.log"
     with pytest.raises(plots.PlotError):
         plots.run_log(tmp_path, "noise", "ff_hot", "run.log")
+
+
+def test_figure_of_merit_of_a_quantization_limited_converter():
+    # without noise the ENOB of a 10-bit converter is 10
+    enob, fom = plots.figure_of_merit(102.4, 1e-9)
+    assert enob == pytest.approx(10.0, abs=0.01)
+    assert fom == pytest.approx(100.0, rel=0.01)
+
+
+def test_figure_of_merit_with_noise_equal_to_quantization():
+    # noise equal to the quantization's rms halves the SNR power, 3 dB or half a bit
+    step = 1.0 / 1024
+    enob, fom = plots.figure_of_merit(100.0, 1e6 * step / 12 ** 0.5)
+    assert enob == pytest.approx(10.0 - 3.0103 / 6.02, abs=0.01)
+    assert fom == pytest.approx(100e3 / 2 ** enob, rel=1e-6)
+
+
+def test_figure_of_merit_refuses_missing_figures():
+    with pytest.raises(plots.PlotError):
+        plots.figure_of_merit(0.0, 180.0)
+    with pytest.raises(plots.PlotError):
+        plots.figure_of_merit(80.0, float("nan"))
