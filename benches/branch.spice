@@ -9,9 +9,9 @@ daubranch-sar branch difference, the same reset level through branch A and branc
 .param vrst=1.385     $ one reset level, 15 mV under vr4 so the branch gain shows
 .param vsig=0.90      $ signal during S, couples into the floating bottom plate
 .param tclk=20n
-.param trow=1.1u      $ 55 cycles a row
+.param trow=0.9u      $ 45 cycles a row
 .param tr0=200n       $ cycle 0 of the first row, which serves A while B samples
-.param tvn=270n       $ cycle 13.5, after rh settles and before the first latch
+.param tvn=270n       $ cycle 13.5, after rh settles and before the first latch at 14.5
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -33,22 +33,22 @@ rpga pga vin 2k
 * switch sequence of sar_ctrl, rows 0 to 2, each line through a kit buffer
 * A serves rows 0 and 2 and samples in row 1, B the other way round. A complement comes from its
 * own buffer, so that both gates of a pair switch one buffer delay after the edge.
-vrca rca_feed 0 pulse(0 {vdd} {tr0} 1n 1n {51*tclk-1n} {2*trow})
-vrcab rcab_feed 0 pulse({vdd} 0 {tr0} 1n 1n {51*tclk-1n} {2*trow})
-vrha rha_feed 0 pulse(0 {vdd} {tr0+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
-vrhab rhab_feed 0 pulse({vdd} 0 {tr0+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
-vrza rza_feed 0 pulse(0 {vdd} {tr0+trow+tclk} 1n 1n {50*tclk-1n} {2*trow})
-vrzab rzab_feed 0 pulse({vdd} 0 {tr0+trow+tclk} 1n 1n {50*tclk-1n} {2*trow})
-vrsa rsa_feed 0 pulse(0 {vdd} {tr0+trow+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
-vrsab rsab_feed 0 pulse({vdd} 0 {tr0+trow+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
-vrcb rcb_feed 0 pulse(0 {vdd} {tr0+trow} 1n 1n {51*tclk-1n} {2*trow})
-vrcbb rcbb_feed 0 pulse({vdd} 0 {tr0+trow} 1n 1n {51*tclk-1n} {2*trow})
-vrhb rhb_feed 0 pulse(0 {vdd} {tr0+trow+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
-vrhbb rhbb_feed 0 pulse({vdd} 0 {tr0+trow+11*tclk} 1n 1n {40*tclk-1n} {2*trow})
-vrzb rzb_feed 0 pulse(0 {vdd} {tr0+tclk} 1n 1n {50*tclk-1n} {2*trow})
-vrzbb rzbb_feed 0 pulse({vdd} 0 {tr0+tclk} 1n 1n {50*tclk-1n} {2*trow})
-vrsb rsb_feed 0 pulse(0 {vdd} {tr0+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
-vrsbb rsbb_feed 0 pulse({vdd} 0 {tr0+13*tclk} 1n 1n {39*tclk-1n} {2*trow})
+vrca rca_feed 0 pulse(0 {vdd} {tr0} 1n 1n {43*tclk-1n} {2*trow})
+vrcab rcab_feed 0 pulse({vdd} 0 {tr0} 1n 1n {43*tclk-1n} {2*trow})
+vrha rha_feed 0 pulse(0 {vdd} {tr0+11*tclk} 1n 1n {32*tclk-1n} {2*trow})
+vrhab rhab_feed 0 pulse({vdd} 0 {tr0+11*tclk} 1n 1n {32*tclk-1n} {2*trow})
+vrza rza_feed 0 pulse(0 {vdd} {tr0+trow+tclk} 1n 1n {42*tclk-1n} {2*trow})
+vrzab rzab_feed 0 pulse({vdd} 0 {tr0+trow+tclk} 1n 1n {42*tclk-1n} {2*trow})
+vrsa rsa_feed 0 pulse(0 {vdd} {tr0+trow+13*tclk} 1n 1n {31*tclk-1n} {2*trow})
+vrsab rsab_feed 0 pulse({vdd} 0 {tr0+trow+13*tclk} 1n 1n {31*tclk-1n} {2*trow})
+vrcb rcb_feed 0 pulse(0 {vdd} {tr0+trow} 1n 1n {43*tclk-1n} {2*trow})
+vrcbb rcbb_feed 0 pulse({vdd} 0 {tr0+trow} 1n 1n {43*tclk-1n} {2*trow})
+vrhb rhb_feed 0 pulse(0 {vdd} {tr0+trow+11*tclk} 1n 1n {32*tclk-1n} {2*trow})
+vrhbb rhbb_feed 0 pulse({vdd} 0 {tr0+trow+11*tclk} 1n 1n {32*tclk-1n} {2*trow})
+vrzb rzb_feed 0 pulse(0 {vdd} {tr0+tclk} 1n 1n {42*tclk-1n} {2*trow})
+vrzbb rzbb_feed 0 pulse({vdd} 0 {tr0+tclk} 1n 1n {42*tclk-1n} {2*trow})
+vrsb rsb_feed 0 pulse(0 {vdd} {tr0+13*tclk} 1n 1n {31*tclk-1n} {2*trow})
+vrsbb rsbb_feed 0 pulse({vdd} 0 {tr0+13*tclk} 1n 1n {31*tclk-1n} {2*trow})
 vazi azi_feed 0 pulse(0 {vdd} {tr0} 1n 1n {9*tclk-1n} {trow})
 vazs azs_feed 0 pulse(0 {vdd} {tr0} 1n 1n {8*tclk-1n} {trow})
 xbrca rca_feed 0 0 dvdd dvdd rca sky130_fd_sc_hd__buf_2

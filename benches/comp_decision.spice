@@ -5,7 +5,7 @@ comp_decision: comparator decisions through the serving reset branch after full-
 .param vsig=0.9       $ bank plate level while the bank samples
 .param vrst=1.40      $ reset level on branch a, at vr4, so that rh moves vn by its injection alone
 .param tclk=20n
-.param tr0=100n       $ cycle 0 of the serving row, after cycles 50 to 54 of the row in which a sampled
+.param tr0=100n       $ cycle 0 of the serving row, after cycles 40 to 44 of the row in which a sampled
 .param lsb={1/1024}   $ 0.977 mV at the converter input
 .param probe=0.01     $ plate step between the last two latch edges, in the runs without trials
 .param trials=0       $ 0 in the two calibration runs, 1 in the trial run
@@ -51,44 +51,56 @@ rpga pga vin 2k
 * bank plate
 * Without trials the plate stays at vsig but for the probe step. From cycle 11 each segment takes
 * out the residual vp - vn and the comparator threshold that the calibration runs found at that
-* latch edge, so that each trial is taken about the comparator's own threshold.
+* latch edge, so that each trial is taken about the comparator's own threshold. Each trial lasts
+* its decision's cycles, four for the coarse ones and three for the fine ones.
 vplate plate_feed 0 pwl(0 {vsig} {tr0+11*tclk} {vsig}
 + {tr0+11*tclk+1n} {vsig+trials*trial0*lsb-corr0/gain} {tr0+15*tclk} {vsig+trials*trial0*lsb-corr0/gain}
 + {tr0+15*tclk+1n} {vsig+trials*trial1*lsb-corr1/gain} {tr0+19*tclk} {vsig+trials*trial1*lsb-corr1/gain}
-+ {tr0+19*tclk+1n} {vsig+trials*trial2*lsb-corr2/gain} {tr0+23*tclk} {vsig+trials*trial2*lsb-corr2/gain}
-+ {tr0+23*tclk+1n} {vsig+trials*trial3*lsb-corr3/gain} {tr0+27*tclk} {vsig+trials*trial3*lsb-corr3/gain}
-+ {tr0+27*tclk+1n} {vsig+trials*trial4*lsb-corr4/gain} {tr0+31*tclk} {vsig+trials*trial4*lsb-corr4/gain}
-+ {tr0+31*tclk+1n} {vsig+trials*trial5*lsb-corr5/gain} {tr0+35*tclk} {vsig+trials*trial5*lsb-corr5/gain}
-+ {tr0+35*tclk+1n} {vsig+trials*trial6*lsb-corr6/gain} {tr0+39*tclk} {vsig+trials*trial6*lsb-corr6/gain}
-+ {tr0+39*tclk+1n} {vsig+trials*trial7*lsb-corr7/gain} {tr0+43*tclk} {vsig+trials*trial7*lsb-corr7/gain}
-+ {tr0+43*tclk+1n} {vsig+trials*trial8*lsb-corr8/gain} {tr0+47*tclk} {vsig+trials*trial8*lsb-corr8/gain}
-+ {tr0+47*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain} {tr0+47.5*tclk} {vsig+trials*trial9*lsb-corr9/gain}
-+ {tr0+47.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe} {tr0+48.5*tclk} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe}
-+ {tr0+48.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain})
++ {tr0+19*tclk+1n} {vsig+trials*trial2*lsb-corr2/gain} {tr0+22*tclk} {vsig+trials*trial2*lsb-corr2/gain}
++ {tr0+22*tclk+1n} {vsig+trials*trial3*lsb-corr3/gain} {tr0+25*tclk} {vsig+trials*trial3*lsb-corr3/gain}
++ {tr0+25*tclk+1n} {vsig+trials*trial4*lsb-corr4/gain} {tr0+28*tclk} {vsig+trials*trial4*lsb-corr4/gain}
++ {tr0+28*tclk+1n} {vsig+trials*trial5*lsb-corr5/gain} {tr0+31*tclk} {vsig+trials*trial5*lsb-corr5/gain}
++ {tr0+31*tclk+1n} {vsig+trials*trial6*lsb-corr6/gain} {tr0+34*tclk} {vsig+trials*trial6*lsb-corr6/gain}
++ {tr0+34*tclk+1n} {vsig+trials*trial7*lsb-corr7/gain} {tr0+37*tclk} {vsig+trials*trial7*lsb-corr7/gain}
++ {tr0+37*tclk+1n} {vsig+trials*trial8*lsb-corr8/gain} {tr0+40*tclk} {vsig+trials*trial8*lsb-corr8/gain}
++ {tr0+40*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain} {tr0+40.5*tclk} {vsig+trials*trial9*lsb-corr9/gain}
++ {tr0+40.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe} {tr0+41.5*tclk} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe}
++ {tr0+41.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain})
 rplate plate_feed plate 200
 
 * switch sequence of sar_ctrl, each line through a kit buffer
-* The bench starts in cycle 50 of the row before, in which b served and a sampled. azi and azs are
-* on from the start so that the operating point is defined, and release at cycles 8 and 9.
-vrza rza_feed 0 pwl(0 {vdd} {tr0-4*tclk} {vdd} {tr0-4*tclk+1n} 0)
-vrzab rzab_feed 0 pwl(0 0 {tr0-4*tclk} 0 {tr0-4*tclk+1n} {vdd})
-vrsa rsa_feed 0 pwl(0 {vdd} {tr0-3*tclk} {vdd} {tr0-3*tclk+1n} 0)
-vrsab rsab_feed 0 pwl(0 0 {tr0-3*tclk} 0 {tr0-3*tclk+1n} {vdd})
-vrcb rcb_feed 0 pwl(0 {vdd} {tr0-4*tclk} {vdd} {tr0-4*tclk+1n} 0)
-vrcbb rcbb_feed 0 pwl(0 0 {tr0-4*tclk} 0 {tr0-4*tclk+1n} {vdd})
-vrhb rhb_feed 0 pwl(0 {vdd} {tr0-4*tclk} {vdd} {tr0-4*tclk+1n} 0)
-vrhbb rhbb_feed 0 pwl(0 0 {tr0-4*tclk} 0 {tr0-4*tclk+1n} {vdd})
-vrca rca_feed 0 pwl(0 0 {tr0} 0 {tr0+1n} {vdd})
-vrcab rcab_feed 0 pwl(0 {vdd} {tr0} {vdd} {tr0+1n} 0)
-vrha rha_feed 0 pwl(0 0 {tr0+11*tclk} 0 {tr0+11*tclk+1n} {vdd})
-vrhab rhab_feed 0 pwl(0 {vdd} {tr0+11*tclk} {vdd} {tr0+11*tclk+1n} 0)
-vrzb rzb_feed 0 pwl(0 0 {tr0+tclk} 0 {tr0+tclk+1n} {vdd})
-vrzbb rzbb_feed 0 pwl(0 {vdd} {tr0+tclk} {vdd} {tr0+tclk+1n} 0)
-vrsb rsb_feed 0 pwl(0 0 {tr0+13*tclk} 0 {tr0+13*tclk+1n} {vdd})
-vrsbb rsbb_feed 0 pwl(0 {vdd} {tr0+13*tclk} {vdd} {tr0+13*tclk+1n} 0)
+* The bench starts in cycle 40 of the row before, in which b served and a sampled. azi and azs are
+* on from the start so that the operating point is defined, and release at cycles 8 and 9. The latch
+* is high from the falling edge in the last cycle of each decision to the rising edge that ends it.
+vrza rza_feed 0 pwl(0 {vdd} {tr0-2*tclk} {vdd} {tr0-2*tclk+1n} 0)
+vrzab rzab_feed 0 pwl(0 0 {tr0-2*tclk} 0 {tr0-2*tclk+1n} {vdd})
+vrsa rsa_feed 0 pwl(0 {vdd} {tr0-tclk} {vdd} {tr0-tclk+1n} 0)
+vrsab rsab_feed 0 pwl(0 0 {tr0-tclk} 0 {tr0-tclk+1n} {vdd})
+vrcb rcb_feed 0 pwl(0 {vdd} {tr0-2*tclk} {vdd} {tr0-2*tclk+1n} 0)
+vrcbb rcbb_feed 0 pwl(0 0 {tr0-2*tclk} 0 {tr0-2*tclk+1n} {vdd})
+vrhb rhb_feed 0 pwl(0 {vdd} {tr0-2*tclk} {vdd} {tr0-2*tclk+1n} 0)
+vrhbb rhbb_feed 0 pwl(0 0 {tr0-2*tclk} 0 {tr0-2*tclk+1n} {vdd})
+vrca rca_feed 0 pwl(0 0 {tr0} 0 {tr0+1n} {vdd} {tr0+43*tclk} {vdd} {tr0+43*tclk+1n} 0)
+vrcab rcab_feed 0 pwl(0 {vdd} {tr0} {vdd} {tr0+1n} 0 {tr0+43*tclk} 0 {tr0+43*tclk+1n} {vdd})
+vrha rha_feed 0 pwl(0 0 {tr0+11*tclk} 0 {tr0+11*tclk+1n} {vdd} {tr0+43*tclk} {vdd} {tr0+43*tclk+1n} 0)
+vrhab rhab_feed 0 pwl(0 {vdd} {tr0+11*tclk} {vdd} {tr0+11*tclk+1n} 0 {tr0+43*tclk} 0 {tr0+43*tclk+1n} {vdd})
+vrzb rzb_feed 0 pwl(0 0 {tr0+tclk} 0 {tr0+tclk+1n} {vdd} {tr0+43*tclk} {vdd} {tr0+43*tclk+1n} 0)
+vrzbb rzbb_feed 0 pwl(0 {vdd} {tr0+tclk} {vdd} {tr0+tclk+1n} 0 {tr0+43*tclk} 0 {tr0+43*tclk+1n} {vdd})
+vrsb rsb_feed 0 pwl(0 0 {tr0+13*tclk} 0 {tr0+13*tclk+1n} {vdd} {tr0+44*tclk} {vdd} {tr0+44*tclk+1n} 0)
+vrsbb rsbb_feed 0 pwl(0 {vdd} {tr0+13*tclk} {vdd} {tr0+13*tclk+1n} 0 {tr0+44*tclk} 0 {tr0+44*tclk+1n} {vdd})
 vazs azs_feed 0 pwl(0 {vdd} {tr0+8*tclk} {vdd} {tr0+8*tclk+1n} 0)
 vazi azi_feed 0 pwl(0 {vdd} {tr0+9*tclk} {vdd} {tr0+9*tclk+1n} 0)
-vlatch latch_feed 0 pulse(0 {vdd} {tr0+14*tclk} 1n 1n {tclk-1n} {4*tclk} 10)
+vlatch latch_feed 0 pwl(0 0
++ {tr0+14.5*tclk} 0 {tr0+14.5*tclk+1n} {vdd} {tr0+15*tclk} {vdd} {tr0+15*tclk+1n} 0
++ {tr0+18.5*tclk} 0 {tr0+18.5*tclk+1n} {vdd} {tr0+19*tclk} {vdd} {tr0+19*tclk+1n} 0
++ {tr0+21.5*tclk} 0 {tr0+21.5*tclk+1n} {vdd} {tr0+22*tclk} {vdd} {tr0+22*tclk+1n} 0
++ {tr0+24.5*tclk} 0 {tr0+24.5*tclk+1n} {vdd} {tr0+25*tclk} {vdd} {tr0+25*tclk+1n} 0
++ {tr0+27.5*tclk} 0 {tr0+27.5*tclk+1n} {vdd} {tr0+28*tclk} {vdd} {tr0+28*tclk+1n} 0
++ {tr0+30.5*tclk} 0 {tr0+30.5*tclk+1n} {vdd} {tr0+31*tclk} {vdd} {tr0+31*tclk+1n} 0
++ {tr0+33.5*tclk} 0 {tr0+33.5*tclk+1n} {vdd} {tr0+34*tclk} {vdd} {tr0+34*tclk+1n} 0
++ {tr0+36.5*tclk} 0 {tr0+36.5*tclk+1n} {vdd} {tr0+37*tclk} {vdd} {tr0+37*tclk+1n} 0
++ {tr0+39.5*tclk} 0 {tr0+39.5*tclk+1n} {vdd} {tr0+40*tclk} {vdd} {tr0+40*tclk+1n} 0
++ {tr0+42.5*tclk} 0 {tr0+42.5*tclk+1n} {vdd} {tr0+43*tclk} {vdd} {tr0+43*tclk+1n} 0)
 xbrza rza_feed 0 0 dvdd dvdd rza sky130_fd_sc_hd__buf_2
 xbrzab rzab_feed 0 0 dvdd dvdd rza_b sky130_fd_sc_hd__buf_2
 xbrsa rsa_feed 0 0 dvdd dvdd rsa sky130_fd_sc_hd__buf_2
@@ -119,9 +131,10 @@ xdoutload dout 0 0 dvdd dvdd dout_load sky130_fd_sc_hd__inv_1
 
 .control
 let half = vdd/2
-let tstop = tr0 + 51*tclk
-let t_before = tr0 + 47.4*tclk
-let t_after = tr0 + 48.4*tclk
+let tstop = tr0 + 45*tclk
+let t_before = tr0 + 40.4*tclk
+let t_after = tr0 + 41.4*tclk
+compose decision_end values 15 19 22 25 28 31 34 37 40 43
 let residuals = vector(10)*0
 let thresholds = vector(10)*0
 
@@ -138,7 +151,7 @@ print bank_gain input_gain
 alterparam gain = $&input_gain
 let k = 0
 while k < 10
-  let tedge = tr0 + (14 + 4*k)*tclk - 1e-9
+  let tedge = tr0 + (decision_end[k] - 0.5)*tclk - 1e-9
   meas tran tlatch when v(latch)=$&half rise=1 td=$&tedge
   meas tran residual find vdiff at=$&tlatch
   let residuals[k] = residual
@@ -164,7 +177,7 @@ let o2_gain = (o2_after - o2_before)/(near_after - near_before)
 print o2_gain
 let k = 0
 while k < 10
-  let tedge = tr0 + (14 + 4*k)*tclk - 1e-9
+  let tedge = tr0 + (decision_end[k] - 0.5)*tclk - 1e-9
   meas tran tlatch when v(latch)=$&half rise=1 td=$&tedge
   meas tran near find vdiff at=$&tlatch
   meas tran o2_near find o2diff at=$&tlatch
@@ -191,8 +204,8 @@ let previous = 0
 let k = 0
 while k < 10
   let trial = trial$&k
-  let tedge = tr0 + (14 + 4*k)*tclk - 1e-9
-  let tsample = tedge + tclk + 0.5e-9
+  let tedge = tr0 + (decision_end[k] - 0.5)*tclk - 1e-9
+  let tsample = tedge + tclk/2 + 0.5e-9
   meas tran tlatch when v(latch)=$&half rise=1 td=$&tedge
   meas tran input find vdiff at=$&tlatch
   meas tran o2 find o2diff at=$&tlatch

@@ -32,25 +32,25 @@ rpga pga vin 2k
 
 * logic sources, cycle k starts at 20 ns + k x 20 ns
 vsamp samp_s 0 pwl(0 {vdd} 220n {vdd} 221n 0)
-vconv conv_s 0 pwl(0 0 240n 0 241n {vdd} 1040n {vdd} 1041n 0)
+vconv conv_s 0 pwl(0 0 240n 0 241n {vdd} 880n {vdd} 881n 0)
 vazi azi_s 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 vazib azib_s 0 pwl(0 0 200n 0 201n {vdd})
 vth1 th1_s 0 pwl(0 {vdd} 320n {vdd} 321n 0)
 vth2 th2_s 0 pwl(0 0 320n 0 321n {vdd})
 vtl1 tl1_s 0 pwl(0 {vdd} 320n {vdd} 321n 0)
 vtl2 tl2_s 0 pwl(0 0 320n 0 321n {vdd})
-vdl7 dl7_s 0 pwl(0 0 400n 0 401n {vdd} 480n {vdd} 481n 0)
-vdl6 dl6_s 0 pwl(0 0 480n 0 481n {vdd} 1080n {vdd} 1081n 0)
-vdl5 dl5_s 0 pwl(0 0 560n 0 561n {vdd} 640n {vdd} 641n 0)
-vdl4 dl4_s 0 pwl(0 0 640n 0 641n {vdd} 1080n {vdd} 1081n 0)
-vdl3 dl3_s 0 pwl(0 0 720n 0 721n {vdd} 1080n {vdd} 1081n 0)
-vdl2 dl2_s 0 pwl(0 0 800n 0 801n {vdd} 880n {vdd} 881n 0)
-vdl1 dl1_s 0 pwl(0 0 880n 0 881n {vdd} 1080n {vdd} 1081n 0)
-vdl0 dl0_s 0 pwl(0 0 960n 0 961n {vdd} 1080n {vdd} 1081n 0)
-vrca rca_s 0 pwl(0 0 20n 0 21n {vdd} 1040n {vdd} 1041n 0)
-vrha rha_s 0 pwl(0 0 240n 0 241n {vdd} 1040n {vdd} 1041n 0)
-vrzb rzb_s 0 pwl(0 0 280n 0 281n {vdd} 1040n {vdd} 1041n 0)
-vrsb rsb_s 0 pwl(0 0 280n 0 281n {vdd} 1060n {vdd} 1061n 0)
+vdl7 dl7_s 0 pwl(0 0 400n 0 401n {vdd} 460n {vdd} 461n 0)
+vdl6 dl6_s 0 pwl(0 0 460n 0 461n {vdd} 880n {vdd} 881n 0)
+vdl5 dl5_s 0 pwl(0 0 520n 0 521n {vdd} 580n {vdd} 581n 0)
+vdl4 dl4_s 0 pwl(0 0 580n 0 581n {vdd} 880n {vdd} 881n 0)
+vdl3 dl3_s 0 pwl(0 0 640n 0 641n {vdd} 880n {vdd} 881n 0)
+vdl2 dl2_s 0 pwl(0 0 700n 0 701n {vdd} 760n {vdd} 761n 0)
+vdl1 dl1_s 0 pwl(0 0 760n 0 761n {vdd} 880n {vdd} 881n 0)
+vdl0 dl0_s 0 pwl(0 0 820n 0 821n {vdd} 880n {vdd} 881n 0)
+vrca rca_s 0 pwl(0 0 20n 0 21n {vdd} 880n {vdd} 881n 0)
+vrha rha_s 0 pwl(0 0 240n 0 241n {vdd} 880n {vdd} 881n 0)
+vrzb rzb_s 0 pwl(0 0 40n 0 41n {vdd} 880n {vdd} 881n 0)
+vrsb rsb_s 0 pwl(0 0 280n 0 281n {vdd} 900n {vdd} 901n 0)
 vlow low_s 0 0
 
 * 50 ohm source impedance into every buffer
@@ -136,7 +136,7 @@ crzbb rzb_b avss 20f
 crcb rcb avss 20f
 crcbb rcb_b avss 20f
 
-.tran 0.1n 1120n
+.tran 0.1n 940n
 
 .save v(top) v(b7) v(b0) v(vin) v(sg) v(sg_b) v(rha) v(rha_b) v(rca) v(rca_b) v(rsb) v(rsb_b) v(rzb) v(rzb_b)
 .save i(vavdd)
@@ -175,12 +175,17 @@ let gain = (vtop_15 - vtop_11)/0.25
 echo "top_gain = $&gain"
 let lsb_top = gain*lsb
 
-* settling 20 ns after each trial edge, against the value 78 ns after it
+* settling 15 ns after each trial edge, against the value 2 ns before the next edge
+* The coarse decisions take four cycles and the fine ones three.
 let worst = 0
-foreach cycle 11 15 19 23 27 31 35 39 43 47
+foreach cycle 11 15 19 22 25 28 31 34 37 40
   let edge = 20n + $cycle*20n
-  let t_early = edge + 20n
-  let t_late = edge + 78n
+  let span = 3
+  if $cycle < 19
+    let span = 4
+  end
+  let t_early = edge + 15n
+  let t_late = edge + span*20n - 2n
   let v_early = -1
   let v_late = -1
   meas tran v_early find v(top) at=$&t_early
@@ -198,7 +203,7 @@ echo "settle_worst_lsb = $&worst"
 
 * average analog supply current over one row
 let iavdd = 0
-meas tran iavdd avg i(vavdd) from=20n to=1120n
+meas tran iavdd avg i(vavdd) from=20n to=920n
 let iavdd_ua = -iavdd*1e6
 echo "avdd_avg_ua = $&iavdd_ua"
 

@@ -22,8 +22,11 @@ xlat3p clk_b latch_t avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 * The pfet carries the switch at ss_cold, where the nfet with its source at vcm is off. Half-size
 * dummies clocked in antiphase cancel the channel charge, because vn holds only about 0.15 pF.
 * Each dummy is gated one stage after its main device, so it takes up charge only once the node floats.
+* The pfets and their dummies are drawn in 6 um fingers. A low-Vt pfet finger of 3 um falls in the
+* kit's narrow bin and leaks four times as much, which discharged vp during a full-scale trial at ff,
+* 1.7 V and 85 C.
 xaipn vp azi_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same gate area as the pfet, balances its charge at tt
-xaipp vp azi_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ ron 1.4 kohm at vcm, ss_cold
+xaipp vp azi_b vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ two 6 um fingers, 1.15 kohm with the nfet at vcm, ss_cold
 xaipdn vp azi_d vp avss sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.15 ad=1.6675 as=1.6675 pd=12.08 ps=12.08 $ just under half, trims the residual step at tt
 xaipdp vp azi_t vp avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58       $ half of the pfet switch
 xainn vn azi_t vcm avss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ same as the vp switch

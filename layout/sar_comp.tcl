@@ -226,8 +226,17 @@ proc sar_comp_via {kind x y} {
 }
 
 # Fingers are at most 3 um wide, and half a finger must fall on the 5 nm grid.
-proc sar_comp_fingers {width} {
-    set count [expr {int(ceil($width / 3.0 - 1e-9))}]
+# The azi pfets and their dummies take 6 um fingers. A low-Vt pfet finger under about 4 um lies
+# in the kit's narrow bin, which leaks four times as much per um at ff and 85 C, and the off azi
+# pfet on vp must not discharge it during a full-scale trial.
+proc sar_comp_finger_limit {name} {
+    return [expr {$name in {aipp ainp aipdp aindp} ? 6.0 : 3.0}]
+}
+
+proc sar_comp_fingers {name} {
+    global sar_comp
+    set width [lindex $sar_comp(device,$name) 1]
+    set count [expr {int(ceil($width / [sar_comp_finger_limit $name] - 1e-9))}]
     while {abs($width * 100.0 / $count - round($width * 100.0 / $count)) > 1e-6} {
         incr count
     }
@@ -271,7 +280,7 @@ proc sar_comp_generate {name} {
         getcell $cell
         identify $name
     } else {
-        set fingers [sar_comp_fingers $width]
+        set fingers [sar_comp_fingers $name]
         magic::gencell sky130::sky130_fd_pr__$model $name \
             w [expr {double($width) / $fingers}] l $length nf $fingers guard 0
     }
@@ -347,7 +356,7 @@ proc sar_comp_track {channel net side x} {
 proc sar_comp_mos {name x y sign gate_side row} {
     global sar_comp
     lassign $sar_comp(device,$name) model width length drain gate source
-    set fingers [sar_comp_fingers $width]
+    set fingers [sar_comp_fingers $name]
     set half [expr {double($width) / $fingers / 2.0}]
     set up [expr {$gate_side eq "up" ? 1 : -1}]
     set gate_channel $sar_comp(row,$row,[expr {$up > 0 ? "above" : "below"}])
@@ -542,7 +551,7 @@ proc sar_comp_draw {} {
                 set widest 0.0
                 foreach {name gate_side} [concat $center $side] {
                     set width [lindex $sar_comp(device,$name) 1]
-                    set widest [expr {max($widest, double($width) / [sar_comp_fingers $width])}]
+                    set widest [expr {max($widest, double($width) / [sar_comp_fingers $name])}]
                 }
                 set height [expr {$widest + 2.4}]
                 set sar_comp(row,$row,y) [expr {$y - $height / 2.0}]

@@ -9,13 +9,15 @@ set track_pitch 1.0
 set track_width 0.5
 set stub_width 0.5
 
-# rc copies on vp, the same devices as the branch's rc pair: an idle pair to vcm and a pair held on
-#   name   model          w  l     nf  gate  outer
+# rc copies on vp, the same devices as the branch's rc pair, one pair held on and one held off
+# Both ends of every copy lie on vp. The off pair copies only the idle rc switch's junctions and
+# gate overlap, and with its far end on vcm it leaked vp toward vcm during a full-scale trial.
+#   name   model          w  l     nf  gate
 set core_vp_devices {
-    monn   nfet_01v8_lvt  4  0.35  2   avdd  vp
-    monp   pfet_01v8_lvt  8  0.35  4   avss  vp
-    moffn  nfet_01v8_lvt  4  0.35  2   avss  vcm
-    moffp  pfet_01v8_lvt  8  0.35  4   avdd  vcm
+    monn   nfet_01v8_lvt  4  0.35  2   avdd
+    monp   pfet_01v8_lvt  8  0.35  4   avss
+    moffn  nfet_01v8_lvt  4  0.35  2   avss
+    moffp  pfet_01v8_lvt  8  0.35  4   avdd
 }
 
 proc via {layer x y} {
@@ -110,11 +112,11 @@ port_label avdd metal1 -2.0 [lindex $avdd_rail 2] 2.0 [lindex $avdd_rail 4]
 
 # rc copies on vp, placed against the vp entry
 set x [expr {$vp_x + 1.5}]
-foreach {name model w l nf gate outer} $core_vp_devices {
+foreach {name model w l nf gate} $core_vp_devices {
     set generated [sar_rstbr_generate $name $model $w $l $nf sar_core]
     lassign [sar_rstbr_switch $generated $name $x $diff_top $w $l $nf $outer_y $plate_y \
         [expr {[lindex $avdd_rail 2] + 0.3}]] x1 x2 strips gate_x pad_y1 pad_y2
-    set device($name) [list $x1 $x2 $strips $outer]
+    set device($name) [list $x1 $x2 $strips]
     set x [expr {$x2 + 1.6}]
 
     # gate to its rail, up to avdd on met3 over the bars
@@ -133,17 +135,13 @@ foreach {name model w l nf gate outer} $core_vp_devices {
 }
 set vp_bar_x2 [expr {[lindex [lindex $device(moffp) 2] end] + 0.2}]
 sar_rstbr_rect metal2 $vp_x [expr {$plate_y - 0.15}] $vp_bar_x2 [expr {$plate_y + 0.15}]
-lassign $device(monn) n1 n2 nstrips
-lassign $device(monp) p1 p2 pstrips
-sar_rstbr_rect metal2 [expr {[lindex $nstrips 1] - 0.2}] [expr {$outer_y - 0.15}] \
-    [expr {[lindex $pstrips end-1] + 0.2}] [expr {$outer_y + 0.15}]
-sar_rstbr_rect metal2 [expr {$n2 + 0.35}] [expr {$outer_y - 0.15}] [expr {$n2 + 0.65}] [expr {$plate_y + 0.15}]
-lassign $device(moffn) n1 n2 nstrips
-lassign $device(moffp) p1 p2 pstrips
-sar_rstbr_rect metal2 [expr {[lindex $nstrips 1] - 0.2}] [expr {$outer_y - 0.15}] \
-    [expr {[lindex $pstrips end-1] + 0.2}] [expr {$outer_y + 0.15}]
-set copy_vcm_x [expr {($n2 + $p1) / 2.0}]
-sar_rstbr_rect metal2 [expr {$copy_vcm_x - 0.15}] $branch_y [expr {$copy_vcm_x + 0.15}] $outer_y
+foreach {nfet pfet} {monn monp moffn moffp} {
+    lassign $device($nfet) n1 n2 nstrips
+    lassign $device($pfet) p1 p2 pstrips
+    sar_rstbr_rect metal2 [expr {[lindex $nstrips 1] - 0.2}] [expr {$outer_y - 0.15}] \
+        [expr {[lindex $pstrips end-1] + 0.2}] [expr {$outer_y + 0.15}]
+    sar_rstbr_rect metal2 [expr {$n2 + 0.35}] [expr {$outer_y - 0.15}] [expr {$n2 + 0.65}] [expr {$plate_y + 0.15}]
+}
 if {$x > -1.5} {
     error "sar_core: the rc copies reach the vn axis"
 }
@@ -224,7 +222,6 @@ foreach net $tracks_bottom {
     drop [middle_x [comp_pin $net]] 0 $net
 }
 drop $vcm_x $comp_height vcm
-drop $copy_vcm_x $branch_y vcm
 
 save sar_core
 writeall force
