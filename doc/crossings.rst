@@ -10,11 +10,6 @@ The crossings are configured in ``benches/crossings.toml``, which includes
 ``signoff/daubranch_sar.toml`` and adds the five corners and the three block benches. It lies
 outside ``signoff/``, so CI never runs it.
 
-The figures on this page were taken with the idle branch's rz closing at cycle 13. sar_ctrl now
-closes it at cycle 1 (R26 in the design review table). Of the crossing benches only comp_decision
-was run again, at tt, and it read the same margin_mv (3.34 mV). The branch deck, whose rows the
-change affects, is rerun at the three signed-off corners by CI.
-
 .. list-table::
    :header-rows: 1
    :widths: 18 10 10 14 14 34
@@ -78,6 +73,13 @@ from ``{vdd}``, and every control line passes a kit sky130_fd_sc_hd__buf_2 on it
 Block benches
 -------------
 
+The dac_settle, comp_decision and branch decks follow sar_ctrl's 45-cycle row of 0.9 us. Cycle 0
+starts the row, samp, azs and azi are on from cycle 0 and open at cycles 10, 8 and 9, and conv and
+the serving branch's rh are on from cycle 11 to cycle 43. The two coarse decisions take four cycles
+and the eight fine ones three, so the decisions end at cycles 15, 19, 22, 25, 28, 31, 34, 37, 40 and
+43. The latch is high from the falling clock edge in the last cycle of a decision to the rising edge
+that ends it.
+
 dac_settle
 ~~~~~~~~~~
 
@@ -99,11 +101,10 @@ reset-branch gate lines carry the gates that sar_rstbr places on them.
    * - top_gain
      - top-plate step over the 0.25 V step of every bottom plate when the tap pair changes
      - none
-   * - settle_c11_lsb .. settle_c47_lsb, settle_worst_lsb
-     - top plate 20 ns after each trial edge against its value 78 ns after it, in LSB at the top
-       plate
-     - 0.25 LSB (the DAC's share of the fine decision, daubranch-sar architecture, section
-       Budgets)
+   * - settle_c11_lsb .. settle_c40_lsb, settle_worst_lsb
+     - top plate 15 ns after each trial edge against its value 2 ns before the next edge, in LSB at
+       the top plate
+     - 0.25 LSB (the DAC's share of the fine decision at 0.9 us, after the driver's 3 ns)
    * - avdd_avg_ua
      - average avdd current of sar_drv and sar_sample over the row
      - 10 uA at tt (the drivers' share of the supply budget)
@@ -117,21 +118,23 @@ reset-branch gate lines carry the gates that sar_rstbr places on them.
 comp_decision
 ~~~~~~~~~~~~~
 
-sar_core is placed with branch A serving. The bench starts in cycle 50 of the row in which A
-sampled the reset level (1.40 V) and B served. A's rz opens at cycle 51 and its rs at cycle 52,
-then the serving row follows sar_ctrl's schedule: A's rc at cycle 0, azs and azi open at cycles 8
-and 9, A's rh at cycle 11, B's rz at cycle 1 and its rs at cycle 13, and the latch high for one cycle at cycles
-14, 18, ..., 50. Each line passes a kit buffer, the complement of a pair through its own. One MIM
-plate of 31 x 31 um stands in for the bank on vp and is driven through 200 ohm. dout drives a kit
-inverter, its load in the column.
+sar_core is placed with branch A serving. The bench starts in cycle 40 of the row in which A
+sampled the reset level (1.40 V) and B served. A's rz opens at cycle 43 and its rs at cycle 44, and
+B's rc and rh open at cycle 43. The serving row then follows sar_ctrl's schedule: A's rc from cycle
+0 to 43, azs and azi open at cycles 8 and 9, A's rh from cycle 11 to 43, B's rz from cycle 1 to 43
+and its rs from cycle 13 to 44, and the latch high from cycle 14.5 to 15, 18.5 to 19, 21.5 to 22 and
+so on to 42.5 to 43. Each line passes a kit buffer, the complement of a pair through its own. One
+MIM plate of 31 x 31 um stands in for the bank on vp and is driven through 200 ohm. dout drives a
+kit inverter, its load in the column.
 
 The bench runs three transients. The first holds the plate at vsig and reads the residual vp - vn
 at each latch edge, which the release and rh leave on the inputs. A 10 mV probe step on the plate
-between the last two latch edges gives the gain from the plate to vp - vn. The second run takes the
-residual out of the plate and reads pre2's output at each latch edge. With the gain from a 1 mV
-probe step to o2p - o2n, this gives the comparator's threshold in vp - vn. The third run moves the
-plate at each decision edge by the trial below, about that threshold. A trial of 1 LSB is 0.977 mV
-at the converter input, so the comparator sees it scaled by the bank gain.
+from cycle 40.5 to 41.5, inside the last decision, gives the gain from the plate to vp - vn. The
+second run takes the residual out of the plate and reads pre2's output at each latch edge. With the
+gain from a 1 mV probe step to o2p - o2n, this gives the comparator's threshold in vp - vn. The
+third run moves the plate at the start of each decision by the trial below, about that threshold,
+and holds it for the decision's cycles. A trial of 1 LSB is 0.977 mV at the converter input, so
+the comparator sees it scaled by the bank gain.
 
 .. list-table::
    :header-rows: 1
@@ -157,12 +160,12 @@ at the converter input, so the comparator sees it scaled by the bank gain.
        sign (trials 1 and 4)
      - above 0
    * - pass_count
-     - trials decided right, read from dout just before the next clock edge
+     - trials decided right, read from dout just before the clock edge that ends the decision
      - 10
    * - t_decide_ns
      - the longest time from the latch's rising edge to dout crossing mid-supply, 99 where dout
-       did not move within the cycle
-     - 10 ns (the latch's share of the fine decision)
+       did not move before the clock edge that ends the decision
+     - 6 ns (the latch's share of the fine decision at 0.9 us)
    * - vin_uv_K, o2_mv_K, dout_K, t_decide_ns_K
      - trial K's input about the threshold, its signed pre2 output, the decision and its time
      - none
@@ -185,37 +188,24 @@ logic_smoke
 
 sar_ctrl runs through d_cosim from the library that ``make rtl`` builds in ``build/``, with the
 deck's I/O subcircuit (``benches/ctrl_io.spice``) and its kit buffers. A stand-in comparator behind
-1 kohm answers 1, 0, 1, 0, ... 5 ns after each latch edge, so every valid row converts to code 682.
-The logic has no process corner, so the bench runs at tt only.
+1 kohm answers 1, 0, 1, 0, ... 5 ns after each latch edge. The logic has no process corner, so the
+bench runs at tt only. The deck still starts a row every 55 cycles, so on the 45-cycle sar_ctrl
+each row comes after the frame gap and is flagged invalid. Its figures are left out of the results
+below until the deck follows the 45-cycle row.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Figure
-     - Expected
-   * - azs_to_azi_ns, azi_to_samp_ns
-     - 20 ns each, one clock edge apart
-   * - row_period_us
-     - 1.1 us
-   * - code_row2, code_row3
-     - 682
-   * - valid_row1, valid_row2
-     - 0, then 1
-   * - branch_row2, branch_row3
-     - 1, then 0
-
-The measures that these figures rest on (times, levels and the like) are printed as well. They are
+The measures that the figures rest on (times, levels and the like) are printed as well. They are
 left out of the tables below and stay in each run's log.
 
 Results
 -------
 
-Every figure below comes from the extracted sar_core, with sar_drv, sar_sample and sar_cdac as
-schematics, at commit 9540b5a: ``make crossings-blocks`` and ``make crossings-ramp`` at the
-crossings, and ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out
-build/crossings/BENCH.CORNER`` for comp_decision at the three CI corners and for dac_settle and
-logic_smoke at tt. The noise bench runs at 85 C at every corner, as its row requires.
+Every figure below comes from the extracted sar_core on the 45-cycle schedule, with sar_drv,
+sar_sample and sar_cdac as schematics, at commit 0ffe890. The crossings come from one ``make
+crossings-blocks`` run. At the three CI corners comp_decision comes from ``signoff sim
+benches/crossings.toml comp_decision --corner CORNER --samples 0 -j 1``, dac_settle at tt from the
+same command, the branch difference from ``signoff run signoff/sar_core.toml`` (no mismatch), and
+noise from ``signoff sim signoff/daubranch_sar.toml noise --corner CORNER``. The noise bench runs
+at 85 C at every corner, as its row requires.
 
 .. list-table::
    :header-rows: 1
@@ -223,122 +213,147 @@ logic_smoke at tt. The noise bench runs at 85 C at every corner, as its row requ
 
    * - Corner
      - margin_mv (above 0)
-     - t_decide_ns (10)
+     - t_decide_ns (6)
      - pass_count (10)
      - settle_worst_lsb (0.25)
      - bbm_overlap_v (0.7)
-     - branch diff_mv (+-2)
+     - branch diff_mv (+-0.5)
      - noise_uv (350)
-     - k, kr apart
+     - k, kr apart (0.5 %)
    * - tt
-     - 3.34
+     - 3.09
      - 2.05
      - 10
      - 0
      - 0.020
-     - 0.014 (CI run)
-     - 182.6 (CI run)
-     - 0.21 %
+     - 0.012
+     - 183.0
+     - -0.09 %
    * - ss_cold
-     - 3.65
-     - 3.09
+     - 3.21
+     - 3.08
      - 10
      -
      -
-     - 0.017 (CI run)
-     - 175.7 (CI run)
-     -
+     - 0.080
+     - 176.0
+     - -0.05 %
    * - ff_hot
-     - 3.26
+     - 3.07
      - 1.64
      - 10
      -
      -
-     - 0.012 (CI run)
-     - 192.0 (CI run)
-     -
+     - 0.010
+     - 192.5
+     - -0.13 %
    * - ss_1v7_85c
-     - 3.01
+     - 2.37
      - 2.65
      - 10
-     - 0
+     - 0.0010
      - 0.020
      - -0.002
-     - 188.9
-     - -0.19 %
+     - 189.3
+     - -0.05 %
    * - ff_1v7_85c
-     - **-3.00**
-     - **99**
-     - **8**
+     - 3.35
+     - 1.90
+     - 10
      - 0.0010
      - 0.022
-     - -0.002
-     - 181.2
-     - -0.20 %
+     - 0.006
+     - 181.4
+     - -0.08 %
    * - ff_1v9_m20c
-     - 3.64
+     - 3.58
      - 1.60
      - 10
      - 0
      - 0.035
-     - 0.029
-     - 177.4
-     - -0.21 %
+     - 0.027
+     - 177.7
+     - -0.11 %
    * - tt_rc_high
-     - 3.22
-     - 2.05
-     - 10
-     - 0
-     - 0.020
-     - 0.014
-     - 169.7
-     - -0.17 %
-   * - tt_rc_low
-     - 3.35
+     - 2.44
      - 2.06
      - 10
      - 0
      - 0.020
-     - 0.018
-     - 197.6
-     - -0.25 %
+     - 0.011
+     - 170.0
+     - -0.07 %
+   * - tt_rc_low
+     - 3.30
+     - 2.06
+     - 10
+     - 0
+     - 0.020
+     - 0.016
+     - 198.1
+     - -0.10 %
 
-The branch and noise figures at the CI corners come from the CI-equivalent run named in the README,
-the branch difference there without mismatch from ``signoff/sar_core.toml``. comp_decision draws
-52 to 54 uA (limit 55 uA) at every corner, and dac_settle's drivers 1.7 uA at tt (limit 10 uA).
-logic_smoke at tt gives every expected answer: azs to azi and azi to samp 20 ns each, a row period
-of 1.1 us, code 682 on rows 2 and 3, valid 0 then 1, and the branch 1 then 0.
+comp_decision draws 52.3 uA (ss_cold) to 55.2 uA (ff_hot) in all, 53.6 uA at tt against the 55 uA
+limit there. dac_settle's drivers draw 2.0 uA at tt (limit 10 uA). The top plate settles within
+0.002 LSB 15 ns after every trial edge at every corner that ran.
 
-The ramp at ss_1v7_85c converted the eight levels (ideal codes 40.3, 253.6, 258.4, 509.7, 514.2,
-765.5, 770.3 and 990.6) to 40, 253, 258, 509, 513, 765, 770 and 990, with a row period of 1.1 us, a
-code error of 1.2 LSB (limit 16), a mean code offset of -0.58 LSB, a fit error of 0.62 LSB (limit
-1.5) and 54.2 uA of supply current. It took 546 s of one thread.
+Leakage onto vp
+~~~~~~~~~~~~~~~
 
-Before the core was drawn the same benches ran on the schematic at commit 3255cc9 (``--schematic``),
-with the same outcome: every figure met but comp_decision at ff_1v7_85c, which then decided 9 of 10
-trials right with a margin of 2.34 mV.
+A positive full-scale trial holds vp near 1.47 V, and every off low-Vt pfet on vp then leaks toward
+vcm. The charge does not come back, so the later trials of a row see vp lowered. On the 45-cycle
+schedule at commit 325b534, before this change, comp_decision at ff_1v7_85c decided 8 of 10
+trials right with a margin of -4.50 mV: trial 1 (-0.25 LSB) read -771 uV about the threshold
+instead of the -226 uV it reads at tt, so the 80 ns first coarse trial had lowered vp by 545 uV, or
+0.60 LSB.
 
-Case not met
-------------
+An operating point of the extracted core at ff_1v7_85c, with vp held at 1.468 V, vn and vcm at
+1.0 V and azi off, gives the current that leaves vp:
 
-At ff_1v7_85c comp_decision decides trials 8 and 9 (+0.25 and -0.25 LSB) wrongly, so pass_count
-reads 8, t_decide_ns 99 (dout did not move) and margin_mv -3.0 mV.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
 
-The trial inputs drift because vp leaks while a positive full-scale trial holds it at 1.47 V. An
-ngspice operating point of the devices on vp at ff, 85 C and 1.7 V, with vp at 1.472 V and vcm at
-1.0 V, gives 2.4 nA through the azi pfet (xaipp) and 1.6 nA through the idle rc copy on vp (xmoffp),
-both low-Vt pfets whose gates sit at avdd, only 0.23 V above vp. About 4 nA lowers vp by about
-155 uV (0.16 LSB) in one 80 ns trial, and the bench's two positive full-scale trials add up. At 1.9 V
-the same devices carry 20 pA, which is why ff_hot and ff_1v9_m20c are clean.
+   * - Device on vp
+     - Drawn before
+     - Drawn now
+     - Leak before, now
+   * - azi switch pfet (xaipp), w 12 um, l 0.35 um
+     - 4 fingers of 3 um
+     - 2 fingers of 6 um
+     - 10.1 nA, 2.3 nA
+   * - idle rc copy pfet (xmoffp), w 8 um, l 0.35 um
+     - far end on vcm
+     - far end on vp
+     - 6.3 nA, 0
+   * - all of vp
+     -
+     -
+     - 16.5 nA, 2.3 nA
 
-In a conversion only the first coarse trial lifts vp that far, for codes near the top of the range,
-so the loss is at most about 0.16 LSB a row at this crossing. The circuit is left as it is, and the
-case stands in ``signoff/pending``.
+A low-Vt pfet finger narrower than about 4 um falls in the kit's narrow bin, which leaks 0.84 nA/um
+here against 0.19 nA/um for a 6 um finger. The on-resistance per width is alike in both bins, so
+the azi switch at vcm and ss_cold reads 1.15 kohm with its nfet, against 1.22 kohm before. The idle
+rc copy only copies the junction and overlap capacitance of the idle rc switch on vn, so both of
+its ends now lie on vp and no channel current flows. vn's azi switch and its dummy pfets are drawn
+the same way as vp's, so vp and vn keep alike switches.
+
+With the change, trial 1 at ff_1v7_85c reads -298 uV, so the first coarse trial lowers vp by 73 uV
+(0.08 LSB at the converter input, within the 0.1 LSB budget), and all ten trials are decided right
+with a margin of 3.35 mV. At ff_hot the gates sit 0.43 V above vp at 1.9 V, and the same operating
+point gives 0.13 nA before and 0.05 nA now, which is why ff_hot and ff_1v9_m20c were never
+affected.
+
+Ramp at ss_1v7_85c
+~~~~~~~~~~~~~~~~~~
+
+``make crossings-ramp`` has not been run on the 45-cycle schedule with this core. Its figures
+belong in this section.
 
 Run times
 ---------
 
-One thread a run, with CI running beside the crossings.
+One thread a run, at most two runs side by side. ``make crossings-blocks`` took 660 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -347,12 +362,10 @@ One thread a run, with CI running beside the crossings.
    * - Bench
      - Run time
    * - branch
-     - 9 to 13 s a corner
+     - 9 to 11 s a corner
    * - noise
-     - 5 to 10 s a corner
+     - 6 to 8 s a corner
    * - dac_settle
-     - 39 to 67 s a corner
+     - 28 to 32 s a corner
    * - comp_decision
-     - 93 to 111 s a corner
-   * - ramp
-     - 546 s at ss_1v7_85c
+     - 80 to 94 s a corner

@@ -26,9 +26,11 @@ edge.
    * - Part
      - Placement
    * - Comparator
-     - 49.4 x 104.8 um at the bottom. pre1, pre2, the StrongARM, the storage clamps and the input
+     - 49.4 x 107.8 um at the bottom. pre1, pre2, the StrongARM, the storage clamps and the input
        switches with their dummies are mirrored pairs about the comparator's own axis, which lies
-       12.8 um left of the vn axis. The storage and bandwidth capacitors sit between the halves.
+       12.8 um left of the vn axis. Transistor fingers are 3 um wide or less, but for the azi
+       pfets and their dummies, which take 6 um fingers because a narrower low-Vt pfet finger
+       leaks about four times as much per um at ff and 85 C. The storage and bandwidth capacitors sit between the halves.
        The two nets of each mirrored pair share a track level, cross at the axis where they must,
        and every net that switches during a decision (clk_b, the azi and azs lines) has a mirrored
        twin trunk, so both halves see the same couplings.
@@ -41,7 +43,8 @@ edge.
    * - Switch row between the branches
      - The branches' avss and avdd rails run on across the middle, with their taps. The rc copies
        on vp sit on these rails against the vp entry, drawn as the branch's rc pair (nfet in two
-       fingers, pfet in four).
+       fingers, pfet in four). Both ends of every copy lie on vp, the on pair and the off pair
+       differing only in their gates, so no copy carries current to vcm.
    * - vp and vn
      - Both leave the comparator's top edge on met2 and run straight up to the same height. vn
        crosses to both branches on met4 at the height of their vn pins.
@@ -59,7 +62,7 @@ Extraction
 ----------
 
 Magic extracts capacitance only. The figures below come from ``signoff extract
-signoff/sar_core.toml sar_core`` on the layout drawn by the script at commit 9540b5a, and are totals
+signoff/sar_core.toml sar_core`` on the layout drawn by the script at commit 0ffe890, and are totals
 of the coupling capacitors on each net.
 
 .. list-table::
@@ -70,11 +73,11 @@ of the coupling capacitors on each net.
      - Wiring
      - Largest parts
    * - vp
-     - 30.1 fF
-     - 9.9 fF to vcm (input switches), 8.7 fF to avss
+     - 29.0 fF
+     - 9.6 fF to avss, 7.0 fF to vcm (input switches)
    * - vn
-     - 35.1 fF
-     - 11.4 fF to avss, 7.8 fF to vcm, 2.25 fF to each branch's top plate through rc
+     - 35.2 fF
+     - 12.0 fF to avss, 7.0 fF to vcm, 2.25 fF to each branch's top plate through rc
    * - Branch top plate
      - 158.6 fF
      - 146.7 fF to its bottom plate (met4 straps over met3), 6.6 fF to avss
