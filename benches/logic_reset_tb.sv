@@ -27,9 +27,13 @@ module logic_reset_tb;
         unknowns += found;
     endtask
 
-    task automatic clock();
-        #10 clk = 1'b1;
-        #10 clk = 1'b0;
+    // Outputs are counted in both halves of the cycle, because latch is also launched by the
+    // falling edge.
+    task automatic clock(input string when);
+        #5 count_unknowns(when);
+        #5 clk = 1'b1;
+        #5 count_unknowns(when);
+        #5 clk = 1'b0;
     endtask
 
     // The comparator's SR latch holds no known level until its first decision, so cmp stays
@@ -41,22 +45,17 @@ module logic_reset_tb;
         #5 count_unknowns("reset asserted, every other input unknown");
 
         clk = 1'b0;
-        repeat (3) clock();
-        count_unknowns("reset asserted and clocked, row and cmp unknown");
+        repeat (3) clock("reset asserted and clocked, row and cmp unknown");
 
         row = 1'b0;
         #5 rst_n = 1'b1;
-        repeat (5) begin
-            clock();
-            count_unknowns("idle after reset");
-        end
+        repeat (5) clock("idle after reset");
 
         repeat (2) begin
             row = 1'b1;
             repeat (dut.ROW_CYCLES) begin
-                clock();
+                clock("first rows after reset");
                 row = 1'b0;
-                count_unknowns("first rows after reset");
             end
         end
 

@@ -6,10 +6,10 @@ sar_ctrl logic smoke test through d_cosim
 .model sar_ctrl_logic d_cosim simulation="$ROOT/build/sar_ctrl_cosim.so" delay=0.2n
 
 .param tclk=20n    $ 50 MHz row clock
-.param trow=1.1u   $ 55 cycles a row
+.param trow=0.9u   $ 45 cycles a row
 .param tfirst=101n $ row is high across the sixth rising edge, well after reset
 .param tstart=110n $ first row's cycle 0, where the dout pattern begins
-.param tread=1060n $ cycle 53 of a row, after the code is latched at cycle 51
+.param tread=890n  $ middle of cycle 44 of a row, after the code is latched at cycle 43
 
 vdvdd dvdd 0 {vdd}
 
@@ -23,9 +23,10 @@ rrst rst_src rst_n 50
 
 * comparator stand-in
 * It answers 1, 0, 1, 0 ... 5 ns after each latch rising edge, so every row converts to code 682.
-vdout dout_src 0 pwl(0 0 285n 0 285.5n {vdd} 365n {vdd} 365.5n 0 445n 0 445.5n {vdd} 525n {vdd}
-+ 525.5n 0 605n 0 605.5n {vdd} 685n {vdd} 685.5n 0 765n 0 765.5n {vdd} 845n {vdd} 845.5n 0
-+ 925n 0 925.5n {vdd} 1005n {vdd} 1005.5n 0 1100n 0) td={tstart} r=0
+* The latch rises at the falling clock edges of cycles 14, 18, 21, 24 ... 42.
+vdout dout_src 0 pwl(0 0 295n 0 295.5n {vdd} 375n {vdd} 375.5n 0 435n 0 435.5n {vdd} 495n {vdd}
++ 495.5n 0 555n 0 555.5n {vdd} 615n {vdd} 615.5n 0 675n 0 675.5n {vdd} 735n {vdd} 735.5n 0
++ 795n 0 795.5n {vdd} 855n {vdd} 855.5n 0 900n 0) td={tstart} r=0
 rdout dout_src dout 1k
 
 * estimated wire loads
@@ -66,7 +67,7 @@ xio clk row rst_n dout samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0
 + rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid branch dvdd 0 sar_ctrl_io
 
-.tran 0.1n 3.4u
+.tran 0.1n 2.9u
 
 * release order and row period
 .meas tran azs_fall find time when v(azs)={vdd/2} fall=2
@@ -76,6 +77,13 @@ xio clk row rst_n dout samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0
 .meas tran azs_to_azi_ns param='(azi_fall-azs_fall)*1e9'
 .meas tran azi_to_samp_ns param='(samp_fall2-azi_fall)*1e9'
 .meas tran row_period_us param='(samp_fall3-samp_fall2)*1e6'
+
+* first latch pulse of the second row, from the falling clock edge in cycle 14 to the rising one
+.meas tran latch_rise find time when v(latch)={vdd/2} rise=1 td={tstart+trow}
+.meas tran latch_fall find time when v(latch)={vdd/2} fall=1 td={tstart+trow}
+.meas tran clock_fall find time when v(clk)={vdd/2} fall=1 td={tstart+trow+14*tclk}
+.meas tran latch_after_fall_ns param='(latch_rise-clock_fall)*1e9'
+.meas tran latch_high_ns param='(latch_fall-latch_rise)*1e9'
 
 * row results
 bcode code_value 0 v=u(v(code9)-vdd/2)*512 + u(v(code8)-vdd/2)*256 + u(v(code7)-vdd/2)*128

@@ -47,19 +47,37 @@ module logic_tb;
     // These numbers are written out rather than read from sar_ctrl, so that a changed parameter
     // shows up as a mismatch instead of moving the expectation with it.
 
-    localparam int ROW_CYCLES      = 55;
+    localparam int ROW_CYCLES      = 45;
     localparam int AZS_FALL        = 8;
     localparam int AZI_FALL        = 9;
     localparam int SAMP_FALL       = 10;
     localparam int CONV_START      = 11;
-    localparam int DECISION_CYCLES = 4;
-    localparam int CONV_END        = CONV_START + DECISIONS * DECISION_CYCLES;
+    localparam int CONV_END        = 43;
     localparam int RZ_ON           = 1;
-    localparam int RZ_OFF          = 51;
+    localparam int RZ_OFF          = 43;
     localparam int RS_ON           = 13;
-    localparam int RS_OFF          = 52;
+    localparam int RS_OFF          = 44;
     localparam int FRAME_GAP       = 8;
-    localparam int SETTLE_CYCLES   = 3;
+
+    // both coarse decisions take a cycle more than the fine ones
+    function automatic int decision_cycles(input int decision);
+        return decision < 2 ? 4 : 3;
+    endfunction
+
+    // The latch rises on the falling edge in the last cycle of a decision and falls at the rising
+    // edge that ends it, where cmp is taken.
+    function automatic int decision_end(input int decision);
+        int cycle;
+        cycle = CONV_START;
+        for (int k = 0; k <= decision; k++) cycle += decision_cycles(k);
+        return cycle;
+    endfunction
+
+    function automatic bit last_cycle(input int cycle);
+        for (int k = 0; k < DECISIONS; k++)
+            if (cycle == decision_end(k) - 1) return 1'b1;
+        return 1'b0;
+    endfunction
 
     localparam int SAMP = 12, AZS = 11, AZI = 10, CONV = 9, LATCH = 8;
     localparam int RS_A = 7, RH_A = 6, RZ_A = 5, RC_A = 4, RS_B = 3, RH_B = 2, RZ_B = 1, RC_B = 0;
@@ -68,7 +86,7 @@ module logic_tb;
         return cycle >= from && cycle < to;
     endfunction
 
-    function automatic logic [12:0] scheduled(input int cycle, input bit serving_branch);
+    function automatic logic [12:0] scheduled(input int cycle, input bit second_half, input bit serving_branch);
         logic [3:0] serving_lines, idle_lines;
         logic       converting;
         converting    = during(cycle, CONV_START, CONV_END);
@@ -76,7 +94,7 @@ module logic_tb;
         idle_lines    = {during(cycle, RS_ON, RS_OFF), 1'b0, during(cycle, RZ_ON, RZ_OFF), 1'b0};
         return {during(cycle, 0, SAMP_FALL), during(cycle, 0, AZS_FALL), during(cycle, 0, AZI_FALL),
                 converting,
-                converting && (cycle - CONV_START) % DECISION_CYCLES == DECISION_CYCLES - 1,
+                converting && second_half && last_cycle(cycle),
                 serving_branch ? idle_lines : serving_lines,
                 serving_branch ? serving_lines : idle_lines};
     endfunction
@@ -86,12 +104,13 @@ module logic_tb;
     endfunction
 
     // line monitor
-    // It samples 2 ns after each rising edge, after the stimulus has moved at 1 ns.
+    // It samples 2 ns after each clock edge, after the stimulus has moved at 1 ns, so that the
+    // latch's half cycle is seen.
 
     int    row_zero = -1000000;
     bit    serving = 1'b0;
     int    schedule_errors = 0, tap_errors = 0, overlap_errors = 0, latch_errors = 0, latches = 0;
-    int    early_latches = 0, trial_edge = 0;
+    int    early_latches = 0, trial_half = 0;
     string first_schedule_error = "";
     int    azs_fell, azi_fell, samp_fell, rz_rose, rz_fell, rs_rose, rs_fell;
 
@@ -99,20 +118,24 @@ module logic_tb;
     logic [8:0]  first_before = '0, second_before = '0;
     logic [16:0] trial_before = '0;
 
-    always @(posedge clk) begin
-        int          cycle;
+    always @(clk) begin
+        int          cycle, half;
+        bit          second_half;
         logic [12:0] lines, expected, rose, fell;
         logic [8:0]  first, second, overlaps;
         logic [16:0] trial;
         int          idle_rz, idle_rs;
+        second_half = clk === 1'b0;
         #2;
         cycle = edges - row_zero;
+        half  = 2 * edges + second_half;
         lines = {samp, azs, azi, conv, latch, rs_a, rh_a, rz_a, rc_a, rs_b, rh_b, rz_b, rc_b};
 
-        expected = scheduled(cycle, serving);
+        expected = scheduled(cycle, second_half, serving);
         if (lines !== expected) begin
             if (schedule_errors == 0)
-                first_schedule_error = $sformatf("cycle %0d shows %b against %b", cycle, lines, expected);
+                first_schedule_error = $sformatf("cycle %0d.%0d shows %b against %b",
+                                                 cycle, 5 * second_half, lines, expected);
             schedule_errors++;
         end
 
@@ -133,14 +156,14 @@ module logic_tb;
         second_before = second;
 
         trial = {conv, dl, th, tl};
-        if (trial !== trial_before) trial_edge = edges;
+        if (trial !== trial_before) trial_half = half;
         trial_before = trial;
 
         rose = lines & ~lines_before;
         fell = lines_before & ~lines;
         lines_before = lines;
 
-        if (cycle == 0) begin
+        if (cycle == 0 && !second_half) begin
             azs_fell  = -1;
             azi_fell  = -1;
             samp_fell = -1;
@@ -150,11 +173,16 @@ module logic_tb;
             rs_fell   = -1;
             latches   = 0;
         end
+        // A trial must stand for all but the last half of its decision's cycles before the latch.
         if (rose[LATCH]) begin
+            if (conv !== 1'b1 || samp !== 1'b0 || azi !== 1'b0 || azs !== 1'b0 || latches >= DECISIONS
+                || !second_half || cycle != decision_end(latches) - 1)
+                latch_errors++;
+            else if (half - trial_half < 2 * decision_cycles(latches) - 1)
+                early_latches++;
             latches++;
-            if (conv !== 1'b1 || samp !== 1'b0 || azi !== 1'b0 || azs !== 1'b0) latch_errors++;
-            if (edges - trial_edge < SETTLE_CYCLES) early_latches++;
         end
+        if (lines[LATCH] && !second_half) latch_errors++;
         if (fell[AZS])  azs_fell  = cycle;
         if (fell[AZI])  azi_fell  = cycle;
         if (fell[SAMP]) samp_fell = cycle;
@@ -296,7 +324,11 @@ module logic_tb;
         real ideal;
         start_row(signal, spacing, stray);
         return_to_reset(next_reset);
-        wait_cycle(RS_OFF + 1);
+
+        // The row is judged once the monitor has seen its last cycle and before the next row's
+        // pulse rises at the falling edge, so that rows follow back to back.
+        wait_cycle(ROW_CYCLES - 1);
+        #2;
 
         // codes follow the DUT's valid, so a stale row flagged valid fails here as well
         if (valid === 1'b1) begin
@@ -315,10 +347,10 @@ module logic_tb;
         check(rz_rose > 0 && rz_rose < azi_fell,
               $sformatf("idle branch closed rz at cycle %0d, azi opened at %0d", rz_rose, azi_fell));
         check(latches == DECISIONS && latch_errors == 0,
-              $sformatf("%0d latch pulses, %0d of them outside a clean conversion", latches, latch_errors));
+              $sformatf("%0d latch pulses, %0d of them outside a clean conversion or the last half cycle of a decision",
+                        latches, latch_errors));
         check(early_latches == 0,
-              $sformatf("%0d latch pulses less than %0d cycles after their trial was set",
-                        early_latches, SETTLE_CYCLES));
+              $sformatf("%0d latch pulses before the last half cycle of their trial", early_latches));
         latch_errors  = 0;
         early_latches = 0;
         check_lines("row");

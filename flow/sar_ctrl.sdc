@@ -12,12 +12,24 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # comparator loop
-# latch must leave within 3 ns of the edge. buf_2 and the bench bridge then take 1 ns and the
-# comparator 10 ns, so cmp is valid 14 ns after the edge. It can move as soon as latch rises and is
-# given no hold credit.
-set_output_delay {*}$outside -max 17 [get_ports latch]
-set_input_delay {*}$outside -max 14 [get_ports cmp]
-set_input_delay {*}$outside -min 0 [get_ports cmp]
+# latch rises from a register on the falling edge and falls from one on the rising edge, so each
+# transition gets its own budget. It must rise within 1.5 ns of the falling edge, and buf_2 and the
+# bench bridges take 0.5 ns, together the 2 ns bridge of the fine decision. The comparator then
+# takes 6 ns, so cmp is valid 8 ns after the falling edge and has 2 ns to reach the registers. cmp
+# can move as soon as latch rises and is given no hold credit. The comparator's reset at the rising
+# edge keeps its 3 ns.
+set_output_delay {*}$outside -clock_fall -rise -max 18.5 [get_ports latch]
+set_output_delay {*}$outside -clock_fall -rise -min 0 [get_ports latch]
+set_output_delay {*}$outside -fall -max 17 [get_ports latch] -add_delay
+set_output_delay {*}$outside -fall -min 0 [get_ports latch] -add_delay
+set_input_delay {*}$outside -clock_fall -max 8 [get_ports cmp]
+set_input_delay {*}$outside -clock_fall -min 0 [get_ports cmp]
+
+# latch is the AND of the two registers, and they are high together for only the last half cycle
+# of a decision. latch therefore rises only when latch_fall rises, and falls only when latch_rise
+# falls, and the other two transitions never reach the port.
+set_false_path -from [get_cells {latch_rise*}] -rise_to [get_ports latch]
+set_false_path -from [get_cells {latch_fall*}] -fall_to [get_ports latch]
 
 # other inputs
 # The bench switches row at the falling edge, and a source on the rising edge is allowed for hold.
@@ -37,4 +49,4 @@ set_output_delay {*}$outside -max 14 $control
 # half the cycle is left to the readout
 set_output_delay {*}$outside -max 10 $results
 
-set_output_delay {*}$outside -min 0 [all_outputs]
+set_output_delay {*}$outside -min 0 [concat $control $results]

@@ -182,52 +182,99 @@ module sar_ctrl #(
     logic [3:0] th_stored, tl_stored;
     logic       coarse_high;
     logic [1:0] coarse;
-    logic [7:0] trial_bit;
+    logic [8:0] code_upper;
+    logic       code_lsb;
 
-    assign th = th_stored ^ TAP_VR2;
-    assign tl = tl_stored ^ TAP_VR2;
-
-    assign trial_bit = (decision >= 4'd2) ? (8'h80 >> (decision - 4'd2)) : 8'h00;
+    assign th   = th_stored ^ TAP_VR2;
+    assign tl   = tl_stored ^ TAP_VR2;
+    assign code = {code_upper, code_lsb};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            decision    <= '0;
-            coarse_high <= 1'b0;
-            coarse      <= '0;
-            dl          <= '0;
-            th_stored   <= '0;
-            tl_stored   <= '0;
-            code        <= '0;
-            valid       <= 1'b0;
+            decision   <= '0;
+            code_upper <= '0;
+            valid      <= 1'b0;
         end else if (row_start) begin
-            decision  <= '0;
-            dl        <= '0;
-            th_stored <= '0;
-            tl_stored <= '0;
+            decision <= '0;
         end else if (decide) begin
             decision <= decision + 1'b1;
-            case (decision)
-                4'd0: begin
-                    coarse_high <= cmp;
-                    th_stored   <= tap_select({cmp, 1'b1});
-                    tl_stored   <= tap_select({cmp, 1'b1});
-                end
-                4'd1: begin
-                    coarse    <= {coarse_high, cmp};
-                    th_stored <= tap_select({coarse_high, cmp});
-                    tl_stored <= tap_select({coarse_high, cmp});
-                    dl        <= 8'h80;
-                end
-                4'd9: begin
-                    code      <= {coarse, dl[7:1], cmp};
-                    valid     <= row_valid;
-                    dl        <= '0;
-                    th_stored <= '0;
-                    tl_stored <= '0;
-                end
-                default: dl <= (dl & ~trial_bit) | (cmp ? trial_bit : 8'h00) | (trial_bit >> 1);
-            endcase
+            if (decision == 4'd9) begin
+                code_upper <= {coarse, dl[7:1]};
+                valid      <= row_valid;
+            end
         end
     end
+
+    // registers that take cmp
+    // cmp is valid only 2 ns before the rising edge, because the latch fires at the falling edge.
+    // Their next state is therefore prepared for either answer from the state alone, and cmp picks
+    // one in sar_ctrl_answer, a module that synthesis keeps, so that cmp can't be buried in the
+    // decision logic.
+
+    function automatic logic [19:0] answered(input logic [19:0] state, input logic starting,
+                                             input logic deciding_now, input logic [3:0] step,
+                                             input logic answer);
+        logic       high;
+        logic [1:0] pair;
+        logic [7:0] bits, trial;
+        logic [3:0] upper, lower;
+        logic       lsb;
+        {high, pair, bits, upper, lower, lsb} = state;
+        trial = (step >= 4'd2) ? (8'h80 >> (step - 4'd2)) : 8'h00;
+        if (starting) begin
+            bits  = '0;
+            upper = '0;
+            lower = '0;
+        end else if (deciding_now) begin
+            case (step)
+                4'd0: begin
+                    high  = answer;
+                    upper = tap_select({answer, 1'b1});
+                    lower = upper;
+                end
+                4'd1: begin
+                    pair  = {high, answer};
+                    upper = tap_select({high, answer});
+                    lower = upper;
+                    bits  = 8'h80;
+                end
+                4'd9: begin
+                    lsb   = answer;
+                    bits  = '0;
+                    upper = '0;
+                    lower = '0;
+                end
+                default: bits = (bits & ~trial) | (answer ? trial : 8'h00) | (trial >> 1);
+            endcase
+        end
+        return {high, pair, bits, upper, lower, lsb};
+    endfunction
+
+    logic [19:0] held, if_high, if_low, chosen;
+
+    assign held    = {coarse_high, coarse, dl, th_stored, tl_stored, code_lsb};
+    assign if_high = answered(held, row_start, decide, decision, 1'b1);
+    assign if_low  = answered(held, row_start, decide, decision, 1'b0);
+
+    sar_ctrl_answer choice (.cmp, .if_high, .if_low, .chosen);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) {coarse_high, coarse, dl, th_stored, tl_stored, code_lsb} <= '0;
+        else        {coarse_high, coarse, dl, th_stored, tl_stored, code_lsb} <= chosen;
+    end
+
+endmodule
+
+// The select stays in this file, so that every tool that reads sar_ctrl gets it too.
+/* verilator lint_off DECLFILENAME */
+(* keep_hierarchy *)
+module sar_ctrl_answer (
+    input  logic        cmp,
+    input  logic [19:0] if_high,
+    input  logic [19:0] if_low,
+    output logic [19:0] chosen
+);
+
+    assign chosen = cmp ? if_high : if_low;
 
 endmodule

@@ -19,7 +19,7 @@ def sta_report():
 
 
 def test_route_violations_of_the_last_pass():
-    assert run.route_violations(route_log()) == 3
+    assert run.route_violations(route_log()) == 0
 
 
 def test_route_violations_need_a_completed_router():
@@ -32,13 +32,13 @@ def test_route_violations_missing_or_garbled():
     with pytest.raises(run.ReportError):
         run.route_violations("")
     with pytest.raises(run.ReportError):
-        run.route_violations(route_log().replace("violations = 3.", "violations = three."))
+        run.route_violations(route_log().replace("violations = 0.", "violations = none."))
 
 
 def test_worst_slacks_known_answer():
     setup, hold = run.worst_slacks(sta_report())
-    assert setup == pytest.approx(-0.125, abs=1e-6)
-    assert hold == pytest.approx(0.3125, abs=1e-6)
+    assert setup == pytest.approx(0.0881, abs=1e-6)
+    assert hold == pytest.approx(0.2465, abs=1e-6)
 
 
 def test_worst_slacks_missing_line():
@@ -52,9 +52,9 @@ def test_worst_slacks_missing_line():
 
 def test_worst_slacks_garbled_or_untimed():
     report = sta_report()
-    for bad in ("-0.12.50", "INF", "1e+30", "nan"):
+    for bad in ("0.08.81", "INF", "1e+30", "nan"):
         with pytest.raises(run.ReportError):
-            run.worst_slacks(report.replace("-0.1250", bad))
+            run.worst_slacks(report.replace("0.0881", bad))
     with pytest.raises(run.ReportError):
         run.worst_slacks(report + "worst slack max 1.0000\n")
 

@@ -16,17 +16,18 @@ RESET_LOG = (CASES / "logic_reset_tb.log").read_text()
 
 
 def test_known_logs():
-    assert logic.bench_figures(BENCH_LOG, RESET_LOG, 0) == {"failures": 3, "reset_unknowns": 2, "checks": 2082}
+    assert logic.bench_figures(BENCH_LOG, RESET_LOG, 0) == {"failures": 2, "reset_unknowns": 18, "checks": 2548}
 
 
 def test_lint_failure_is_counted():
-    assert logic.bench_figures(BENCH_LOG, RESET_LOG, 1)["failures"] == 4
+    assert logic.bench_figures(BENCH_LOG, RESET_LOG, 1)["failures"] == 3
 
 
 def test_failure_lines_are_passed_on():
     lines = logic.failure_lines(BENCH_LOG)
-    assert len(lines) == 3
-    assert lines[0].startswith("FAIL row 41: azs")
+    assert len(lines) == 2
+    assert lines[0].startswith("FAIL row 20: code 902")
+    assert len(logic.failure_lines(RESET_LOG)) == 18
 
 
 @pytest.mark.parametrize("name", ["failures", "checks"])
@@ -38,7 +39,7 @@ def test_missing_bench_figure(name):
 
 def test_missing_reset_figure():
     with pytest.raises(logic.BenchError, match="reset_unknowns"):
-        logic.bench_figures(BENCH_LOG, RESET_LOG.replace("reset_unknowns = 2", ""), 0)
+        logic.bench_figures(BENCH_LOG, RESET_LOG.replace("reset_unknowns = 18", ""), 0)
 
 
 def test_logs_swapped():
@@ -46,10 +47,10 @@ def test_logs_swapped():
         logic.bench_figures(RESET_LOG, BENCH_LOG, 0)
 
 
-@pytest.mark.parametrize("garbled", ["failures = 3x", "failures = -3", "failures =", "failures = 2.5", "failures = nan"])
+@pytest.mark.parametrize("garbled", ["failures = 2x", "failures = -2", "failures =", "failures = 2.5", "failures = nan"])
 def test_garbled_figure(garbled):
     with pytest.raises(logic.BenchError):
-        logic.bench_figures(BENCH_LOG.replace("failures = 3", garbled), RESET_LOG, 0)
+        logic.bench_figures(BENCH_LOG.replace("failures = 2", garbled), RESET_LOG, 0)
 
 
 def test_figure_printed_twice():
@@ -59,7 +60,7 @@ def test_figure_printed_twice():
 
 def test_no_checks_is_no_pass():
     with pytest.raises(logic.BenchError, match="no check"):
-        logic.bench_figures(BENCH_LOG.replace("checks = 2082", "checks = 0"), RESET_LOG, 0)
+        logic.bench_figures(BENCH_LOG.replace("checks = 2548", "checks = 0"), RESET_LOG, 0)
 
 
 def test_compile_error_fails(tmp_path):
