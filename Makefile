@@ -11,6 +11,9 @@ RTL   := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 CONFIG := signoff/daubranch_sar.toml
 CORE   := signoff/sar_core.toml
 JOBS   ?= $(shell nproc)
+# the core's configuration is the shorter, so the column gets the rest of the cores
+CORE_JOBS   ?= 2
+COLUMN_JOBS ?= $(shell jobs=$$(( $(JOBS) - $(CORE_JOBS) )); echo $$(( jobs > 1 ? jobs : 1 )))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup rtl layout layout-picture plots ramp unit-test signoff test clean
@@ -28,13 +31,19 @@ ramp: rtl layout
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations must pass outright
+# The two configurations run side by side with the cores shared out, and both must pass outright.
+# Neither run stops the other, and the target fails at the end if either failed.
 signoff: rtl layout
-	signoff run $(CORE) -j $(JOBS) | tee $(BUILD)/signoff_core.log
-	signoff run $(CONFIG) -j $(JOBS) | tee $(BUILD)/signoff.log
+	signoff run $(CORE) -j $(CORE_JOBS) > $(BUILD)/signoff_core.log & core=$$!; \
+	signoff run $(CONFIG) -j $(COLUMN_JOBS) | tee $(BUILD)/signoff.log; \
+	wait $$core; \
+	echo "== $(CORE)"; cat $(BUILD)/signoff_core.log
 	@echo "pending:"; cat signoff/pending
-	@tail -n 1 $(BUILD)/signoff_core.log | grep -Eq '^SIGNOFF PASS( |$$)'
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF PASS( |$$)'
+	@failed=""; \
+	for log in $(BUILD)/signoff_core.log $(BUILD)/signoff.log; do \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF PASS( |$$)' || failed="$$failed $$log"; \
+	done; \
+	test -z "$$failed" || { echo "no SIGNOFF PASS in$$failed"; exit 1; }
 
 test: rtl layout unit-test signoff
 

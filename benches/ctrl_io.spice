@@ -4,14 +4,28 @@
 
 * input bridges
 * one threshold at vdd/2 and 0.1 ns delays, so the logic never sees an unknown level
-ain [clk row rst_n dout] [in_clk in_row in_rst_n in_cmp] ctrl_in
+ain [clk row rst_n] [in_clk in_row in_rst_n] ctrl_in
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+xlines in_clk in_row in_rst_n dout samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 tl3
++ tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch code9 code8 code7 code6 code5
++ code4 code3 code2 code1 code0 valid branch dvdd dvss sar_ctrl_lines
+.ends
+
+* clk, row and rst_n are digital here, so a bench can drive them from a digital source, which
+* leaves the analog time step alone between the clock edges
+.subckt sar_ctrl_lines clk row rst_n dout samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 tl3
++ tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch code9 code8 code7 code6 code5
++ code4 code3 code2 code1 code0 valid branch dvdd dvss
+
+* comparator bridge
+ain [dout] [in_cmp] cmp_in
+.model cmp_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 xdoutload dout dvss dvss dvdd dvdd dout_load sky130_fd_sc_hd__inv_1
 
 * controller
 * sar_ctrl_logic is a d_cosim model that the deck defines, because only the deck knows where
 * the library was built. Its node order is the bit order of the wrapper's vectors.
-alogic [in_clk in_row in_rst_n in_cmp] [ q_samp q_conv q_dl7 q_dl6 q_dl5 q_dl4 q_dl3 q_dl2 q_dl1
+alogic [clk row rst_n in_cmp] [ q_samp q_conv q_dl7 q_dl6 q_dl5 q_dl4 q_dl3 q_dl2 q_dl1
 + q_dl0 q_th3 q_th2 q_th1 q_th0 q_tl3 q_tl2 q_tl1 q_tl0 q_rs_a q_rh_a q_rz_a q_rc_a q_rs_b q_rh_b
 + q_rz_b q_rc_b q_azi q_azs q_latch q_code9 q_code8 q_code7 q_code6 q_code5 q_code4 q_code3 q_code2
 + q_code1 q_code0 q_valid q_branch ] sar_ctrl_logic

@@ -111,6 +111,24 @@ def average_current_ua(charges, start, stop):
     return float(sum(charges) / (stop - start) * 1e6)
 
 
+def energy_per_row_pj(sources, rows):
+    """Energy in pJ a row that constant sources deliver, from (volts, charge in coulomb) pairs with the
+    charge integrated from ngspice's i(v), which is negative while a source delivers."""
+    if not sources:
+        raise MeasureError("no sources for the energy")
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise MeasureError(f"the energy needs one or more whole rows, not {rows}")
+    try:
+        pairs = np.asarray(sources, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("each source needs its volts and its charge as numbers") from None
+    if pairs.ndim != 2 or pairs.shape[1] != 2:
+        raise MeasureError("each source needs its volts and its charge")
+    if not np.all(np.isfinite(pairs)):
+        raise MeasureError("a source's volts or charge is not a number")
+    return float(-np.sum(pairs[:, 0] * pairs[:, 1]) / rows * 1e12)
+
+
 def _series(values, what):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or len(array) == 0:

@@ -17,10 +17,11 @@ import characterise  # noqa: E402
 import column_model  # noqa: E402
 
 CLOCK = 20e-9
-ROW_CYCLES = 55
+TIMING = characterise.schedule()
+ROW_CYCLES = TIMING["ROW_CYCLES"]
 ROW = ROW_CYCLES * CLOCK
 FIRST_ROW = 200e-9
-RESET_RELEASE = 100e-9
+RESET_RELEASE = 105e-9
 TAPS = [0.40, 0.65, 0.90, 1.15, 1.40]
 VCM = 1.0
 LSB = (TAPS[4] - TAPS[0]) / 1024
@@ -32,17 +33,26 @@ RESET_LEVELS = [1.400, 1.415, 1.388, 1.382, 1.420, 1.405, 1.380, 1.393, 1.410]
 FIRST_SIGNAL = 0.90
 
 SIGNAL_CYCLE = 0
-RESET_CYCLE = 11
-# vn is read in the last decision, where vp sits within a few LSB of it, so pre1 couples little back
-VN_CYCLE = 49.5
-ZERO_CYCLE = 8.5
-CODE_CYCLE = 53.5
-BRANCH_CYCLE = 30.5
+RESET_CYCLE = TIMING["CONV_START"]
+CONVERSION_END = TIMING["CONV_START"] + sum(TIMING["DECISION_CYCLES"])
+# vn is read in the last decision half a cycle before its latch fires on the falling edge, where vp
+# sits within a few LSB of vn, so pre1 couples little back
+VN_CYCLE = CONVERSION_END - 1
+ZERO_CYCLE = TIMING["AZI_FALL"] - 0.5
+# code and valid change only at the end of a conversion
+CODE_CYCLE = CONVERSION_END + 1.5
+BRANCH_CYCLE = ROW_CYCLES / 2
 EDGE = 20e-9
 
 CONTROL = ("samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 tl3 tl2 tl1 tl0 "
            "rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch")
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+STIMULUS = "stimulus.txt"
+TICK = 1e-12
+
+# sources whose charge over the rows after the first gives the row's energy
+SUPPLIES = ["avdd", "bias"]
+REFERENCES = [f"tap{tap}" for tap in range(len(TAPS))] + ["vcm"]
 
 
 def row_start(row):
@@ -66,12 +76,26 @@ def pga_source(resets, signals):
     return " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
 
 
-def row_source(rows):
-    points = [(0.0, 0.0)]
+def stimulus(rows, stop):
+    """d_source table of clk, row and rst_n. The clock rises at every multiple of CLOCK, row is high
+    for one clock around each row start, and rst_n rises between two clock edges."""
+    changes = {0: {"clk": 0, "row": 0, "rst_n": 0}}
+
+    def change(time, name, level):
+        changes.setdefault(round(time / TICK), {})[name] = level
+
+    for cycle in range(1, int(stop / CLOCK) + 1):
+        change(cycle * CLOCK, "clk", 1)
+        change(cycle * CLOCK + CLOCK / 2, "clk", 0)
     for row in range(rows + 1):
-        start = row_start(row)
-        points += [(start - CLOCK / 2, 0.0), (start - CLOCK / 2 + 1e-9, "{vdd}"), (start + CLOCK / 2, "{vdd}"), (start + CLOCK / 2 + 1e-9, 0.0)]
-    return " ".join(f"{time:.4e} {value}" for time, value in points)
+        change(row_start(row) - CLOCK / 2, "row", 1)
+        change(row_start(row) + CLOCK / 2, "row", 0)
+    change(RESET_RELEASE, "rst_n", 1)
+    state, lines = {}, []
+    for tick in sorted(changes):
+        state.update(changes[tick])
+        lines.append(f"{tick * TICK:.6e} {state['clk']}s {state['row']}s {state['rst_n']}s")
+    return "\n".join(lines) + "\n"
 
 
 def deck(header, netlist, rows, stop):
@@ -83,7 +107,13 @@ def deck(header, netlist, rows, stop):
         f'.include "{ROOT}/cells/sar_column.spice"',
         '.include "ctrl_io.spice"',
         '.model sar_ctrl_logic d_cosim simulation="./sar_ctrl_cosim.so" delay=0.2n',
-        ".option reltol=1e-4 method=gear",
+        # KLU, bypass and the step cap below left every code at tt as it was and moved vn by under 20 uV
+        ".option reltol=1e-4 method=gear klu bypass=1",
+        # ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is set. It is set to
+        # the default 7, which the column's analog benches run with at the same reltol.
+        ".control",
+        "set xtrtol=7",
+        ".endc",
         "",
         "* supplies, avdd and the bias feed are the analog current",
         "vavdd avdd 0 {vdd}",
@@ -100,15 +130,11 @@ def deck(header, netlist, rows, stop):
         f"vpga pga 0 pwl({pga_source(resets, signals)})",
         "rpga pga vin 2k",
         "",
-        "* clock, row and reset through 50 ohm",
-        "vclk clk_feed 0 pulse(0 {vdd} 0 1n 1n 9n 20n)",
-        "rclk clk_feed clk 50",
-        f"vrow row_feed 0 pwl({row_source(rows)})",
-        "rrow row_feed row 50",
-        f"vrst rst_feed 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 1e-9:.4e} {{vdd}})",
-        "rrst rst_feed rst_n 50",
+        "* clock, row and reset, digital inputs of the logic",
+        "astimulus [clk row rst_n] stimulus",
+        f'.model stimulus d_source(input_file="{STIMULUS}")',
         "",
-        f"xio clk row rst_n dout {CONTROL} {' '.join(CODE_BITS)} valid branch dvdd 0 sar_ctrl_io",
+        f"xio clk row rst_n dout {CONTROL} {' '.join(CODE_BITS)} valid branch dvdd 0 sar_ctrl_lines",
         "xcol vin vr0 vr1 vr2 vr3 vr4 vcm ibias samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 "
         "tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch dout avdd 0 sar_column",
         "",
@@ -121,12 +147,15 @@ def deck(header, netlist, rows, stop):
         lines.append(f".meas tran vn_r{row} find v(xcol.vn) at={start + VN_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran vn_zero_r{row} find v(xcol.vn) at={start + ZERO_CYCLE * CLOCK:.5e}")
         lines += [f".meas tran {bit}_r{row} find v({bit}) at={start + CODE_CYCLE * CLOCK:.5e}" for bit in CODE_BITS]
-    lines.append(f".meas tran q_avdd integ i(vavdd) from={row_start(1):.5e} to={row_start(rows):.5e}")
-    lines.append(f".meas tran q_bias integ i(vbias) from={row_start(1):.5e} to={row_start(rows):.5e}")
+    window = f"from={row_start(1):.5e} to={row_start(rows):.5e}"
+    lines += [f".meas tran q_{source} integ i(v{source}) {window}" for source in SUPPLIES + REFERENCES]
+    saved = ["v(samp)", "v(branch)", "v(valid)", "v(xcol.vn)"] + [f"v({bit})" for bit in CODE_BITS]
+    saved += [f"i(v{source})" for source in SUPPLIES + REFERENCES]
     lines += [
         "",
-        ".save v(samp) v(branch) v(valid) v(xcol.vn) i(vavdd) i(vbias) " + " ".join(f"v({bit})" for bit in CODE_BITS),
-        f".tran 0.5n {stop:.5e}",
+        ".save " + " ".join(saved),
+        # the step is capped at 5 ns rather than at the 0.5 ns print step, which ngspice would take
+        f".tran 0.5n {stop:.5e} 0 5n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -134,7 +163,8 @@ def deck(header, netlist, rows, stop):
 
 def figures(log, rows, vdd):
     names = [f"{kind}{row}" for row in range(rows) for kind in ("samp_fall", "branch_r", "valid_r", "vn_r", "vn_zero_r")]
-    names += [f"{bit}_r{row}" for row in range(rows) for bit in CODE_BITS] + ["q_avdd", "q_bias"]
+    names += [f"{bit}_r{row}" for row in range(rows) for bit in CODE_BITS]
+    names += [f"q_{source}" for source in SUPPLIES + REFERENCES]
     found = measure.read_measures(log, names)
     resets, signals = levels()
     codes = [measure.code_from_bits([found[f"{bit}_r{row}"] for bit in CODE_BITS], vdd) for row in range(rows)]
@@ -142,15 +172,22 @@ def figures(log, rows, vdd):
     branch = [measure.code_from_bits([found[f"branch_r{row}"]], vdd) for row in range(rows)]
     window = row_start(rows) - row_start(1)
     idd = measure.average_current_ua([-found["q_avdd"], -found["q_bias"]], 0.0, window)
+    volts = dict(zip(REFERENCES, TAPS + [VCM]), avdd=vdd, bias=vdd)
+    e_supply = measure.energy_per_row_pj([(volts[source], found[f"q_{source}"]) for source in SUPPLIES], rows - 1)
+    e_ref = measure.energy_per_row_pj([(volts[source], found[f"q_{source}"]) for source in REFERENCES], rows - 1)
     rst, sig = resets[1:rows], signals[1:rows]
     vn = [1e3 * (found[f"vn_r{row}"] - found[f"vn_zero_r{row}"]) for row in range(1, rows)]  # against vn under azi
     held = [1e3 * (TAPS[4] - resets[row]) for row in range(1, rows)]
     result = {
-        "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(rows)]),
+        # between the rows after the flagged first row, like every other figure
+        "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(1, rows)]),
         "code_err_lsb": measure.code_error_lsb(codes[1:], rst, sig, LSB),
         "code_offset_lsb": measure.code_offset_lsb(codes[1:], rst, sig, LSB),
         "fit_err_lsb": measure.fit_error_lsb(codes[1:], rst, sig, LSB),
         "idd_ua": idd,
+        "e_row_pj": e_supply + e_ref,
+        "e_supply_pj": e_supply,
+        "e_ref_pj": e_ref,
         "first_row_flagged": 1 - valid[0],
         "rows_flagged": rows - 1 - sum(valid[1:]),
         "branch_swaps": sum(first != second for first, second in zip(branch, branch[1:])),
@@ -173,10 +210,12 @@ def main():
     if not LIBRARY.exists():
         sys.exit(f"ramp: {LIBRARY} is missing; run make rtl")
     shutil.copy(ROOT / "benches" / "ctrl_io.spice", folder / "ctrl_io.spice")
+    stop = row_start(rows) + 20e-9
+    (folder / STIMULUS).write_text(stimulus(rows, stop))
     link = folder / "sar_ctrl_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(LIBRARY)
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], rows, row_start(rows) + 20e-9)
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], rows, stop)
     (folder / "ramp.spice").write_text(text)
     run = subprocess.run(["ngspice", "-b", "ramp.spice"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr

@@ -134,3 +134,32 @@ def test_code_offset_refuses_missing_or_garbled_codes():
         measure.code_offset_lsb([10, 20], [1.4, 1.4, 1.4], [1.3, 1.0, 0.6], LSB)
     with pytest.raises(measure.MeasureError):
         measure.code_offset_lsb([10, float("nan"), 30], [1.4, 1.4, 1.4], [1.3, 1.0, 0.6], LSB)
+
+
+def test_energy_known_answer():
+    # 65 uA from 1.8 V for 0.9 us is 105.3 pJ a row, here over 8 rows
+    charge = -65e-6 * 0.9e-6 * 8
+    assert measure.energy_per_row_pj([(1.8, charge)], 8) == pytest.approx(105.3)
+    assert measure.energy_per_row_pj([(1.8, charge)], 4) == pytest.approx(210.6)
+
+
+def test_energy_sign_of_each_source():
+    # vr4 delivers 2 pC at 1.4 V while vr0 takes 1 pC back at 0.4 V
+    assert measure.energy_per_row_pj([(1.4, -2e-12), (0.4, 1e-12)], 1) == pytest.approx(2.4)
+    assert measure.energy_per_row_pj([(0.4, 1e-12), (1.4, -2e-12)], 1) == pytest.approx(2.4)
+    assert measure.energy_per_row_pj([(1.4, 2e-12)], 1) == pytest.approx(-2.8)
+
+
+def test_energy_refuses_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_row_pj([], 8)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_row_pj([(1.8, float("nan"))], 8)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_row_pj([(1.8,)], 8)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_row_pj([(1.8, -1e-12), (1.8,)], 8)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_row_pj([(1.8, -1e-12)], 0)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_row_pj([(1.8, -1e-12)], 2.5)
