@@ -189,9 +189,12 @@ logic_smoke
 sar_ctrl runs through d_cosim from the library that ``make rtl`` builds in ``build/``, with the
 deck's I/O subcircuit (``benches/ctrl_io.spice``) and its kit buffers. A stand-in comparator behind
 1 kohm answers 1, 0, 1, 0, ... 5 ns after each latch edge. The logic has no process corner, so the
-bench runs at tt only. The deck still starts a row every 55 cycles, so on the 45-cycle sar_ctrl
-each row comes after the frame gap and is flagged invalid. Its figures are left out of the results
-below until the deck follows the 45-cycle row.
+bench runs at tt only. It starts a row every 45 cycles. In a run by hand at commit 185ee6a
+(``signoff sim benches/crossings.toml logic_smoke --corner tt``, 27 s) it printed row_period_us
+0.900, azs to azi and azi to samp 20 ns each, latch rising 0.58 ns after the falling clock edge and
+high for 10.04 ns, code 682 on the second and third rows, valid 0 and then 1, and branch 1 and then
+0. The deck's own bridges were replaced by ``sar_ctrl_lines`` later, which gave the same output in a
+run at tt.
 
 The measures that the figures rest on (times, levels and the like) are printed as well. They are
 left out of the tables below and stay in each run's log.
@@ -347,8 +350,13 @@ affected.
 Ramp at ss_1v7_85c
 ~~~~~~~~~~~~~~~~~~
 
-``make crossings-ramp`` has not been run on the 45-cycle schedule with this core. Its figures
-belong in this section.
+``make crossings-ramp`` ran once at commit fa7b339, on the extracted core and the 45-cycle row, in
+170 s. The eight levels converted to 40, 253, 258, 509, 513, 765, 769 and 989, with code_err_lsb
+1.6, fit_err_lsb 0.62, code_offset_lsb -0.83, row_period_us 0.9, idd_ua 55.4 and e_row_pj 85.1. The
+first row was flagged and the branches swapped on every row. The model gave 39, 253, 258, 509, 513,
+765, 769 and 990, so model_err_lsb read 1 LSB on rows 1 and 8, at the limit of the model_agree row,
+which CI holds at tt, ss_cold and ff_hot only. This case is listed under model-charge-spread in
+``signoff/pending``.
 
 Run times
 ---------

@@ -2,7 +2,7 @@ daubranch-sar
 =============
 
 daubranch-sar is a 10-bit successive-approximation ADC for one column of a high-frame-rate
-global-shutter image sensor, in SKY130 at 1.8 V. It converts one pixel row every 1.1 us, reset level
+global-shutter image sensor, in SKY130 at 1.8 V. It converts one pixel row every 0.9 us, reset level
 minus signal level over a 1.0 V span. Two coarse decisions select a pair of taps of a five-tap
 reference ladder, and eight fine decisions on a binary-weighted MIM bank follow. Two reset branches
 take turns. While one serves the conversion of the current pixel, the other samples the next
@@ -18,11 +18,13 @@ and one bank.
    * - Resolution
      - 10 bits, LSB = (vr4 - vr0) / 1024 = 0.977 mV
    * - Row period
-     - 1.1 us (55 cycles of a 50 MHz clock)
+     - 0.9 us (45 cycles of a 50 MHz clock)
    * - Input
      - reset level 1.38 to 1.42 V, signal 0.40 to 1.42 V, code (Vrst - Vsig) / LSB clipped to 0 and 1023
    * - Analog supply current
-     - 54.6 uA at tt, 1.8 V, 27 C (extracted core)
+     - 55.8 uA at tt, 1.8 V, 27 C (extracted core)
+   * - Energy
+     - 90.6 pJ a row at tt, 105 fJ per conversion step at an ENOB of 9.75
    * - Bank
      - 255 units and one dummy of 8.4 fF cap_mim_m3_1, about 2.2 pF
    * - Reset branches
@@ -30,7 +32,7 @@ and one bank.
    * - Comparator
      - two diode-loaded preamplifiers with output offset storage, StrongARM latch and SR latch
    * - Control
-     - one SystemVerilog module, sar_ctrl, 290 cells of sky130_fd_sc_hd after the stock OpenROAD flow
+     - one SystemVerilog module, sar_ctrl, 358 cells of sky130_fd_sc_hd after synthesis in the stock OpenROAD flow
 
 Block diagram
 -------------
@@ -158,8 +160,11 @@ Operating conditions
 Row timing
 ----------
 
-A row is 55 cycles of clk. Branch Y serves pixel n+1 and branch X is idle. The rows alternate the
-branches.
+A row is 45 cycles of clk (0.9 us at 50 MHz). Branch Y serves pixel n+1 and branch X is idle. The
+rows alternate the branches. Each decision's cycles are a parameter of sar_ctrl. The two coarse
+decisions take 4 cycles and the eight fine decisions 3. The latch fires on the falling clock edge in
+the last cycle of each decision and is reset at the rising edge where sar_ctrl takes cmp and sets
+the next trial, so the comparator gets about 47 ns from the trial's driver edge to the latch.
 
 .. list-table::
    :header-rows: 1
@@ -177,14 +182,14 @@ branches.
      - azs opens at cycle 8, azi at 9 and samp at 10.
    * - Coarse
      - 11 to 18
-     - conv and Y's rh on. All plates on vr2, then on vr1 or vr3. X closes rs at cycle 13, once the
-       PGA is back at the reset level.
+     - conv and Y's rh on. All plates on vr2, then on vr1 or vr3, with the latch at 14.5 and 18.5.
+       X closes rs at cycle 13, once the PGA is back at the reset level.
    * - Fine
-     - 19 to 50
-     - eight decisions between VrH and VrL, the latch high on the last cycle of each four.
+     - 19 to 42
+     - eight decisions between VrH and VrL, the latch at 21.5, 24.5 and so on to 42.5.
    * - End
-     - 51 to 54
-     - X opens rz at cycle 51 and rs at 52, Y's rc and rh open at 51, the code is latched. The
+     - 43 and 44
+     - X opens rz at cycle 43 and rs at 44, Y's rc and rh open at 43, the code is latched. The
        branches swap at the next row.
 
 The first row after reset has no sampled reset level and is flagged invalid. A row that starts
@@ -237,12 +242,12 @@ sigma. A run with the noise on would take the noise row's estimate.
 Results
 -------
 
-Each line of the table is one view. The schematic line is the column with estimated wire loads
-before the core was drawn, from ``.ci/run`` at commit 92c0fe9. The extracted line is the column
-with the drawn core's capacitance extraction and the other blocks as schematics, and the model line
-is the real-number model with parameters from that extraction, both from ``.ci/run`` in a fresh
-clone at commit 56d8995 (signoff 1.6c). The noise figures are estimates from .noise in the comparing
-and auto-zero states plus kT/C, not transient noise runs.
+Each line of the table is one view. The extracted line is the column with the drawn core's
+capacitance extraction and the other blocks as schematics, and the model line is the real-number
+model with parameters from that extraction. Every figure is from ``.ci/run`` in a fresh clone at
+commit fa7b339 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in
+the comparing and auto-zero states plus kT/C, not transient noise runs. The idd row is held at tt
+only, and the ss_cold and ff_hot figures are printed by the same ramp.
 
 .. list-table::
    :header-rows: 1
@@ -256,72 +261,48 @@ and auto-zero states plus kT/C, not transient noise runs.
      - ff_hot
    * - Code error on the 8-level ramp
      - 16 LSB
-     - schematic
-     - 2.8 LSB
-     - 0.5 LSB
-     - 6.3 LSB
-   * -
-     -
      - extracted
-     - 0.6 LSB
+     - 0.7 LSB
      - 1.7 LSB
-     - 0.8 LSB
+     - 0.6 LSB
    * - Mean code offset on the ramp
      - none
      - extracted
-     - -0.33 LSB
+     - -0.45 LSB
      - -1.45 LSB
-     - +0.55 LSB
+     - +0.18 LSB
    * - Fit error on 8 levels, alternating branches
      - 1.5 LSB
-     - schematic
+     - extracted
+     - 0.25 LSB
      - 0.25 LSB
      - 0.52 LSB
-     - 0.62 LSB
-   * -
-     -
-     - extracted
-     - 0.62 LSB
-     - 0.25 LSB
-     - 0.25 LSB
    * - Row period
-     - 1.2 us
+     - 1.2 us (stretch 0.9 us)
      - extracted
-     - 1.1 us
-     - 1.1 us
-     - 1.1 us
+     - 0.9 us
+     - 0.9 us
+     - 0.9 us
    * - Analog supply current
      - 120 uA at tt
-     - schematic
-     - 52.0 uA
-     -
-     -
-   * -
-     -
      - extracted
-     - 54.6 uA
-     -
-     -
+     - 55.8 uA
+     - 54.4 uA
+     - 59.9 uA
+   * - Energy of a row (supply, bias and references)
+     - none
+     - extracted
+     - 90.6 pJ
+     - 83.3 pJ
+     - 102.7 pJ
    * - Branch A minus B, mean +- 3 sigma of 30 samples
      - +-2 mV
-     - schematic
-     - -0.072 to 0.068 mV
-     - -0.040 to 0.037 mV
-     - -0.092 to 0.092 mV
-   * -
-     -
      - extracted
-     - -0.082 to 0.110 mV
-     - -0.043 to 0.073 mV
-     - -0.134 to 0.164 mV
+     - -0.067 to 0.095 mV
+     - 0.020 to 0.135 mV
+     - -0.117 to 0.150 mV
    * - Input-referred noise at 85 C, estimate
-     - 350 uV
-     - schematic
-     - 190 uV
-     - 182 uV
-     - 202 uV
-   * -
-     -
+     - 350 uV (stretch 250 uV)
      - extracted
      - 183 uV
      - 176 uV
@@ -329,7 +310,7 @@ and auto-zero states plus kT/C, not transient noise runs.
    * - Largest model code minus transistor code on the ramp
      - 1 LSB
      - model against extracted
-     - 1 LSB
+     - 0 LSB
      - 0 LSB
      - 0 LSB
    * - Largest DNL over 10 mismatch samples
@@ -342,7 +323,7 @@ and auto-zero states plus kT/C, not transient noise runs.
      - 1.5 LSB
      - model
      -
-     - 0.060 LSB
+     - 0.062 LSB
      -
    * - Missing codes over 10 mismatch samples
      - 0
@@ -351,17 +332,24 @@ and auto-zero states plus kT/C, not transient noise runs.
      - 0
      -
 
-In the extracted run the ramp converted the ideal codes 40.3, 253.6, 258.4, 509.7, 514.2, 765.5,
-770.3 and 990.6 to 40, 253, 258, 510, 514, 765, 770 and 990 at tt, and the model to 40, 254, 258,
-510, 514, 766, 770 and 991. At ss_cold and ff_hot the model's codes equal the transistors' on every
-row. The model bench's offsets at ss_cold lay between -2.97 and +1.81 mV over the 10 samples, with
-A and B within one search step (0.06 mV) of each other, kr between 0.9418 and 0.9422 and k between
-0.9430 and 0.9435.
+In that run the ramp converted the ideal codes 40.3, 253.6, 258.4, 509.7, 514.2, 765.5, 770.3 and
+990.6 to 40, 253, 258, 509, 514, 765, 770 and 990 at tt, and the model gave the same codes at all
+three corners. The model bench's offsets at ss_cold lay between -5.54 and +3.76 mV over the 10
+samples. At the crossing ss, 1.7 V, 85 C (``make crossings-ramp``, outside CI) the model read one code
+off the transistors on two rows.
+
+The energy of a row is the charge drawn from avdd, the bias feed, the five ladder taps and vcm over
+the eight rows after the flagged one, times their voltages, per row. At tt it is 90.6 pJ, of which
+0.12 pJ comes from the ladder. The noise estimate at tt (183 uV at 85 C) and the quantization step
+give an SNR of 60.4 dB for a full-scale sine of the 1.0 V span and an ENOB of 9.75, so the energy per
+conversion step is 105 fJ (``make plots`` from the run above). The logic supply is not included.
 
 sar_ctrl passed its self-checking bench with no failure in 2549 checks and left no unknown output
-bit after reset in Icarus. The stock OpenROAD flow placed it as 290 cells on sky130_fd_sc_hd with no
-routing violation, and with the 5 % derate the worst setup slack was 1.976 ns (ss_100C_1v60) and the
-worst hold slack 0.216 ns (ff_n40C_1v95).
+bit after reset in Icarus. The stock OpenROAD flow synthesised it to 358 cells on sky130_fd_sc_hd,
+routed it with no violation, and with the 5 % derate the worst setup slack was 0.279 ns
+(ss_100C_1v60) and 0.088 ns (ff_n40C_1v95), and the worst hold slack 0.772 and 0.246 ns. The tightest
+paths are cmp, which reaches the registers half a cycle after the falling-edge latch, and rst_n's
+recovery at the falling-edge register.
 
 .. image:: ramp_codes.png
 
@@ -378,16 +366,17 @@ where bit 7 meets bits 6 to 0, and bit 7 is 128.5 units in this sample. The INL 
 Limits of the design
 --------------------
 
-- The row period is 1.1 us. The 0.9 us schedule of the stretch row is not supported by sar_ctrl.
-- The codes are before trim. The mean code offset lies between -1.45 and +0.55 LSB over the three
-  corners on the extracted core, and the comparator's residual offset spreads over about +-3 mV
-  with mismatch in the model bench.
+- The row period is 0.9 us. Each decision's cycles are parameters of sar_ctrl, but only the
+  45-cycle schedule is signed off.
+- The codes are before trim. The mean code offset lies between -1.45 and +0.18 LSB over the three
+  corners on the extracted core, and the comparator's residual offset spreads over about -5.5 to
+  +3.8 mV with mismatch in the model bench at ss_cold.
 - A frame that starts after a pause of more than 8 spare cycles begins with a priming row whose code
   is flagged invalid.
-- At ff, 1.7 V and 85 C the off low-Vt pfets on vp leak about 4 nA while a full-scale trial holds vp
-  at 1.47 V. A decision bench there decided 8 of 10 small trials right. In a conversion this is
-  estimated at 0.16 LSB on codes near the top, and it is not mended.
+- The model takes each branch's offset from one static search at mid-scale. The charge at the
+  comparator inputs at the last decision of a conversion spreads by about 0.2 mV from row to row,
+  which the model does not carry.
 - The crossing corners (ss at 1.7 V and 85 C, ff at 1.7 V and 85 C, ff at 1.9 V and -20 C, and
-  passives high and low at tt) were run once on the block benches, with the idle rz still closing at
-  cycle 13. They are recorded in ``crossings.rst``.
+  passives high and low at tt) were run once on the block benches and the ramp on the 45-cycle row.
+  They are recorded in ``crossings.rst``.
 - The bank and the drivers are schematics with estimated wire loads. Only sar_core is drawn.

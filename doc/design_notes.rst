@@ -169,3 +169,55 @@ Model, logic bench and flow
   slack. The script parses ``report_worst_slack`` instead.
 - OpenSTA timed a load set after the parasitics wrongly, so the timing script reads the SPEF again
   after the SDC.
+
+Row at 0.9 us
+-------------
+
+- With the latch on the falling edge, cmp reaches sar_ctrl's registers half a cycle after the latch
+  fires. The first 45-cycle sar_ctrl routed cmp through four to six gates and missed setup at
+  ss_100C_1v60 by 1.1 ns. sar_ctrl now forms the next state of every register that takes cmp for
+  both answers, and cmp selects one of them in ``sar_ctrl_answer``, a block of 20 multiplexers that
+  synthesis keeps as its own hierarchy. A Yosys induction proof of 66 steps showed the new RTL equal
+  to the first one, and the logic bench gave the same results.
+- comp_decision on the extracted core with the 45-cycle deck decided 8 of 10 trials at ff, 1.7 V and
+  85 C, margin -4.50 mV, because the first coarse trial pulled vp down by 545 uV. With vp held at
+  1.468 V, 16.5 nA left vp: 10.1 nA through the azi pfet and 6.3 nA through the idle rc copy. Both
+  are about four times what the schematic gives, because the comparator script drew the 12 um azi
+  pfet in fingers of 3 um and the kit models a low-Vt pfet finger under about 4 um in a bin that
+  leaks 0.84 nA/um against 0.19 nA/um at 6 um. The idle rc copy now has both ends on vp, and the azi
+  pfets and their dummies on vp and vn are drawn in 6 um fingers with the same width, length and
+  gate area. The leak became 2.3 nA and the trial's droop 73 uV (0.08 LSB), and the azi switch
+  measured 1.15 kohm at vcm at ss_cold, against 1.22 kohm before.
+- The ramp's transient took 397 s at tt on the 45-cycle row. ngspice cuts trtol to 1 in any deck
+  with XSPICE devices unless ``xtrtol`` is set, so the ramp ran with a truncation tolerance seven
+  times tighter than the decks without XSPICE devices. ``.option trtol`` and ``itl4`` changed
+  nothing. The ramp now sets xtrtol to the default 7, uses KLU and bypass, caps the step at 5 ns
+  instead of the 0.5 ns print step, and takes clk, row and rst_n from a digital source, so a quiet
+  cycle costs 4 time points instead of 52. The transient took 111 s at tt with the same codes and
+  mean code offset, and vn moved by 20 to 41 uV. Row 2 of the ramp lies about 0.05 LSB from the
+  253/254 transition at tt, which is below what reltol 1e-4 resolves, so its code can change with
+  any numerical setting.
+- The ramp first printed row_period_us 0.900002 and missed the stretch row, because the flagged
+  first row's sampling edge comes 2 to 4 ps early after reset. The row period is taken over the rows
+  after the flagged one.
+
+Model offset against the transistors
+------------------------------------
+
+Before the azi fingers were redrawn, model_agree read 1 LSB at tt, with the model one code high on
+three rows. A diagnostic run of the ramp at tt (the bench with vp and vn read at every latch edge
+added by hand, not committed) was compared decision by decision with the model's own equation for
+vp - vn. The comparator's threshold came out the same in the characterisation's search and in the
+conversions, between -0.08 and -0.02 mV at vp - vn. The difference lay in the charge at the
+comparator inputs at the last decision. Against the model's equation it read 0.15 to 0.30 mV on the
+eight rows, and 0.38 mV (A) and 0.33 mV (B) in the search, which holds every plate on vr2 and moves
+the vr2 tap. It did not follow the first trial's excursion (a tap step of +-0.25 and +0.45 V before
+the search moved it by 0.01 mV), a priming row before the first searched branch (within one search
+step), nor the coupling of the PGA's step to the next reset level (an AC run from the PGA gave 0.05
+and 0.07 mV/V on vp and vn). The spread follows the rows' signal and reset levels in a way that
+eight rows do not resolve, and the model does not carry it.
+
+After the redraw the same diagnostic at tt gave model codes equal to the transistors' on every row,
+with the model's offsets at least 0.09 mV (A) and 0.32 mV (B) inside the range of offsets that the
+transistors' decisions allow. The search now runs on the fine decision's three cycles with the
+latch on the falling edge, as in a conversion.

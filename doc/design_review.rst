@@ -13,7 +13,9 @@ three corners and four crossings. R25 to R29 come from one more reading of the p
 drawn core, with the specification, the changed files and short decks of under a minute each, but
 no ramp, DRC or LVS run. R31 to R35 come from a reading of the plan as changed by the model, the
 logic bench, the flow and the idle branch's new rz timing, with the specification, those files, short
-logic runs and short decks. Each finding is listed with the case that fails, its severity, the fix and
+logic runs and short decks. R36 to R41 come from a reading of the plan's 0.9 us row and column strip
+at commit 715bdd0, with further stimuli on the extracted core at the three corners and at ff, 1.7 V,
+85 C. Each finding is listed with the case that fails, its severity, the fix and
 the test or run that covers it. A finding whose part is not built yet names the part, and the part
 stands in ``signoff/pending``.
 
@@ -309,3 +311,51 @@ stands in ``signoff/pending``.
        every decision unchanged. A sample takes 23 to 40 s alone on one thread, and the ramp at tt
        took 9.5 minutes with 26 s of characterisation.
      - ``model.characterise_s``, and the ramp's run time in the CI run named in the README.
+   * - R36
+     - At ff, 1.7 V, 85 C comp_decision decided 8 of 10 trials, margin -3.0 mV, because the off
+       low-Vt pfets on vp (the azi pfet and the idle rc copy) leaked while the first coarse trial held
+       vp near 1.46 V. On the extracted core the leak was 16.5 nA, because the azi pfet was drawn in
+       3 um fingers, which the kit models in a bin that leaks four times as much as a 6 um finger.
+     - minor
+     - The idle rc copy has both ends on vp. The azi pfets and their dummies on vp and vn are drawn in
+       6 um fingers with the same width, length and gate area, and the azi switch reads 1.15 kohm at
+       vcm at ss_cold (1.22 kohm before). The leak is 2.3 nA and the first coarse trial's droop 73 uV.
+     - comp_decision decides all ten trials right at tt, ss_cold, ff_hot and the five crossings, with
+       margin_mv 2.37 to 3.58 mV (``make crossings-blocks`` at 0ffe890). The crossing row left
+       ``signoff/pending``.
+   * - R37
+     - Abutment cannot bring the loads of nets that cross a leaf into the leaf's extraction.
+     - serious
+     - Every crossing net becomes a port of the leaf it crosses, and the ramp runs the flat column.
+     - Not built. The leaf cells and the column strip are later work, and no leaf other than
+       sar_core is drawn.
+   * - R38
+     - Branches side by side with vp along the axis past them give vp 15 to 30 fF that vn lacks.
+     - serious
+     - The strip holds the branches, then the comparator, then the bank.
+     - Not built, as R37.
+   * - R39
+     - Per-column switching lines running past the branches and the comparator couple several fF onto
+       vn.
+     - serious
+     - Logic at the bottom of the strip, the branch inverter chains in sar_core, shielded lines.
+     - Not built, as R37.
+   * - R40
+     - Serial configurations with a whole-column extraction and a second transient reach about 50
+       minutes of CI.
+     - serious
+     - One ramp a corner, the configurations side by side with the cores shared out.
+     - The Makefile runs the core's configuration on 2 jobs beside the column's. The ramp's transient
+       takes 131 to 146 s a corner (ngspice's trtol, forced to 1 by the XSPICE devices, is set back
+       to 7 with ``xtrtol``, KLU and bypass, a 5 ns step cap and digital clock sources), and
+       ``.ci/run`` took 11 minutes on 8 cores at fa7b339.
+   * - R41
+     - A 45-cycle row with S of 6 cycles opens azi 140 ns after the PGA's step and leaves 0.53 LSB of
+       sampling error.
+     - minor
+     - azi still opens at cycle 9. The coarse decisions take 4 cycles and the fine ones 3, and the
+       latch fires on the falling edge in the last cycle of each.
+     - The logic bench holds its own copy of the schedule (azi at cycle 9, the decision ends 15, 19,
+       22 to 43, the latch in each decision's last half cycle). Mutants with the 55-cycle row, a
+       rising-edge latch or rs off after the row's end gave 1325, 465 and 691 failures, run once by
+       hand. row_period_stretch reads 0.9 us at the three corners.

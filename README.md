@@ -1,7 +1,7 @@
 # daubranch-sar
 
 daubranch-sar is a 10-bit column-parallel SAR ADC for the column readout of a high-frame-rate
-global-shutter image sensor, in SKY130 at 1.8 V. It converts one pixel row in 1.1 us. Two coarse
+global-shutter image sensor, in SKY130 at 1.8 V. It converts one pixel row in 0.9 us. Two coarse
 decisions pick a tap pair from a five-tap reference ladder, and eight fine decisions on a
 binary-weighted MIM bank follow. Two reset branches take turns. While one serves the conversion of
 the current pixel, the other samples the next pixel's reset level, so reset sampling costs no
@@ -23,60 +23,54 @@ the signal level over a 1.0 V span.
 
 ## Results
 
-The limits are the specification's. Each row has one line a view: the schematic with estimated wire
-loads, before the core was drawn; the drawn core's extraction with the rest of the column as
-schematics; and the real-number model, whose parameters come from the extracted core.
+The limits are the specification's. Each row has one line a view: the drawn core's extraction with
+the rest of the column as schematics, and the real-number model, whose parameters come from the
+extracted core. Every figure is from the 45-cycle row (0.9 us).
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
-| Code error on the 8-level ramp (function_tt, function) | 16 LSB | schematic | 2.8 LSB | 0.5 LSB | 6.3 LSB | 9.7 LSB |
-| | | extracted | 0.6 LSB | 1.7 LSB | 0.8 LSB | 14.3 LSB |
-| Mean code offset on the ramp (code_offset_lsb, no limit, aim +-2 LSB) | | schematic | +2.6 LSB | -0.1 LSB | +5.7 LSB | |
-| | | extracted | -0.33 LSB | -1.45 LSB | +0.55 LSB | |
-| Row period (row_period) | 1.2 us | schematic | 1.1 us | 1.1 us | 1.1 us | 0.1 us |
-| | | extracted | 1.1 us | 1.1 us | 1.1 us | 0.1 us |
-| Row period, stretch (row_period_stretch) | 0.9 us | schematic | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us |
-| | | extracted | 1.1 us | 1.1 us | 1.1 us | missed by 0.2 us |
-| Fit error on 8 levels, alternating branches (ramp_fit) | 1.5 LSB | schematic | 0.25 LSB | 0.52 LSB | 0.62 LSB | 0.88 LSB |
-| | | extracted | 0.62 LSB | 0.25 LSB | 0.25 LSB | 0.88 LSB |
-| Analog supply current (idd) | 120 uA | schematic | 52.0 uA | | | 68 uA |
-| | | extracted | 54.6 uA | | | 65 uA |
-| Branch A minus B, mean +- 3 sigma of 30 samples (branch_diff) | +-2 mV | schematic | -0.072 to 0.068 mV | -0.040 to 0.037 mV | -0.092 to 0.092 mV | 1.91 mV |
-| | | extracted | -0.082 to 0.110 mV | -0.043 to 0.073 mV | -0.134 to 0.164 mV | 1.84 mV |
-| Branch A minus B on the core alone, no mismatch (branch_core, the project's own) | +-0.5 mV | extracted | 0.009 mV | 0.018 mV | 0.009 mV | 0.48 mV |
-| Input-referred noise at 85 C, estimate (noise) | 350 uV | schematic | 190 uV | 182 uV | 202 uV | 148 uV |
-| | | extracted | 183 uV | 176 uV | 192 uV | 158 uV |
-| Input-referred noise at 85 C, stretch (noise_stretch) | 250 uV | schematic | 190 uV | 182 uV | 202 uV | 48 uV |
-| | | extracted | 183 uV | 176 uV | 192 uV | 58 uV |
-| Model against transistor codes on the ramp (model_agree) | 1 LSB | model against extracted | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
+| Code error on the 8-level ramp (function_tt, function) | 16 LSB | extracted | 0.7 LSB | 1.7 LSB | 0.6 LSB | 14.3 LSB |
+| Mean code offset on the ramp (code_offset_lsb, no limit, aim +-2 LSB) | | extracted | -0.45 LSB | -1.45 LSB | +0.18 LSB | |
+| Row period (row_period) | 1.2 us | extracted | 0.9 us | 0.9 us | 0.9 us | 0.3 us |
+| Row period, stretch (row_period_stretch) | 0.9 us | extracted | 0.9 us | 0.9 us | 0.9 us | 0 us |
+| Fit error on 8 levels, alternating branches (ramp_fit) | 1.5 LSB | extracted | 0.25 LSB | 0.25 LSB | 0.52 LSB | 0.98 LSB |
+| Analog supply current (idd) | 120 uA | extracted | 55.8 uA | | | 64 uA |
+| Energy of a row, analog supply, bias and references (e_row_pj, no limit) | | extracted | 90.6 pJ | 83.3 pJ | 102.7 pJ | |
+| Branch A minus B, mean +- 3 sigma of 30 samples (branch_diff) | +-2 mV | extracted | -0.067 to 0.095 mV | 0.020 to 0.135 mV | -0.117 to 0.150 mV | 1.85 mV |
+| Branch A minus B on the core alone, no mismatch (branch_core, the project's own) | +-0.5 mV | extracted | 0.012 mV | 0.080 mV | 0.010 mV | 0.42 mV |
+| Input-referred noise at 85 C, estimate (noise) | 350 uV | extracted | 183 uV | 176 uV | 192 uV | 158 uV |
+| Input-referred noise at 85 C, stretch (noise_stretch) | 250 uV | extracted | 183 uV | 176 uV | 192 uV | 58 uV |
+| Model against transistor codes on the ramp (model_agree) | 1 LSB | model against extracted | 0 LSB | 0 LSB | 0 LSB | 1 LSB |
 | Model DNL, worst of 10 samples (model_dnl) | 0.8 LSB | model | | 0.082 LSB | | 0.72 LSB |
-| Model INL, end-point line, worst of 10 samples (model_inl) | 1.5 LSB | model | | 0.060 LSB | | 1.44 LSB |
+| Model INL, end-point line, worst of 10 samples (model_inl) | 1.5 LSB | model | | 0.062 LSB | | 1.44 LSB |
 | Missing codes of the model, 10 samples (model_missing) | 0 | model | | 0 | | |
 | Logic bench failures (logic_bench) and unknown outputs after reset (logic_reset) | 0 and 0 | RTL in Icarus | 0 and 0 | | | |
 | Routing violations (flow_routed) | 0 | routed sar_ctrl | 0 | | | |
-| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | 1.976 ns at ss_100C_1v60, 0.216 ns at ff_n40C_1v95 | | | 0.216 ns |
+| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | setup 0.279 ns at ss_100C_1v60 and 0.088 ns at ff_n40C_1v95, hold 0.772 and 0.246 ns | | | 0.088 ns |
 
-The schematic lines come from one `signoff run signoff/daubranch_sar.toml` (signoff 1.6c) made by
-`.ci/run` in a fresh clone of main at commit 92c0fe9 on 2026-12-21. The extracted, model, logic and
-flow lines come from `.ci/run` in a fresh clone of main at commit 56d8995 on 2026-12-22 with an
-empty HOME (signoff 1.6c). `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
-signoff/daubranch_sar.toml` gave SIGNOFF PASS. The whole run took 14 minutes on 8 cores. A second `.ci/run` at 92b443e, whose code differs only in requiring SIGNOFF PASS on the column, gave the same values and verdicts in 14 minutes, and `bash .ci/setup && make` in a fresh clone with an empty HOME exited 0 after 10 minutes. Each ramp,
-which now includes the model's characterisation at its corner, took 457 to 573 s of one thread in
-runs of the same code by `signoff sim`, and a model sample 26 to 34 s of characterisation plus about
-12 s of Icarus. In every view the noise is an estimate from .noise in the comparing and auto-zero
-states plus kT/C, not a transient noise run.
+Every figure comes from `.ci/run` in a fresh clone of main at commit fa7b339 on 2026-12-22 with an
+empty HOME (signoff 1.6c), which took 11 minutes on 8 cores with the two configurations side by
+side. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
+signoff/daubranch_sar.toml` gave SIGNOFF PASS, 16 of 16 specification items and the three faults.
+The ramp's transient took 134 s at tt, 146 s at ss_cold and 131 s at ff_hot of one thread (ramp.log's
+analysis time). In every view the noise is an estimate from .noise in the comparing and auto-zero
+states plus kT/C, not a transient noise run. The schematic view (estimated wire loads, no drawn core)
+was last run on the 55-cycle row at commit 92c0fe9 and is not repeated.
 
-In the extracted run the ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4,
-509.7, 514.2, 765.5, 770.3 and 990.6) to 40, 253, 258, 510, 514, 765, 770 and 990, with the first
-row flagged and the branches swapping on every row, and the model converted them to 40, 254, 258,
-510, 514, 766, 770 and 991. At ss_cold and ff_hot the model's codes equal the transistors'. The
-model's noise was off in every run. The four planted faults were caught: the storage caps by the
-noise row, the bank unit by model_dnl, azi before azs by logic_bench, and the layout fault by LVS of
-the drawn core.
+In that run the ramp at tt converted the eight levels (ideal codes 40.3, 253.6, 258.4, 509.7, 514.2,
+765.5, 770.3 and 990.6) to 40, 253, 258, 509, 514, 765, 770 and 990, with the first row flagged and
+the branches swapping on every row, and the model gave the same codes at all three corners. With the
+noise estimate at tt (183 uV) and the quantization step, the ENOB is 9.75, and the row energy of
+90.6 pJ at tt gives 105 fJ per conversion step (`make plots` from that run). The four planted faults
+were caught: the storage caps by the noise row (368 and 467 uV), the bank unit by model_dnl (up to
+1.0 LSB), azi before azs by logic_bench (464 failures), and the layout fault by LVS of the drawn
+core.
 
-`signoff/pending` holds one project row, a corner crossing that is not mended, which gates nothing
-in the column's run. The corner crossings
-are recorded in `doc/crossings.rst` and the datasheet is `doc/datasheet.rst`.
+`signoff/pending` holds one project row, model-charge-spread, which gates nothing: the model takes
+its offsets from one static search, and the conversions' charge at the comparator inputs spreads by
+about 0.2 mV from row to row at tt. At the crossing ss, 1.7 V, 85 C the ramp's model_err_lsb read
+1 LSB. The corner crossings are recorded in `doc/crossings.rst` and the datasheet is
+`doc/datasheet.rst`.
 
 ## Blocks
 
@@ -89,7 +83,7 @@ are recorded in `doc/crossings.rst` and the datasheet is `doc/datasheet.rst`.
 | sar_drv | cells/sar_drv.spice | tap multiplexers, break-before-make reference gates, gate-pair drivers | schematic |
 | sar_core | cells/sar_core.spice, layout/sar_core.tcl | sar_comp, sar_rstbr A and B, and copies of the rc switches on vp | extracted |
 | sar_column | cells/sar_column.spice | the top level that benches include | |
-| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim, Icarus in the logic bench, 290 cells of sky130_fd_sc_hd after the flow |
+| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim, Icarus in the logic bench, 358 cells of sky130_fd_sc_hd after synthesis |
 | sar_column_model | model/sar_column_model.sv | real-number model of sar_column, driven by sar_ctrl | Icarus |
 
 The row schedule, the ports and the budgets follow daubranch-sar architecture, sections Blocks and
@@ -124,10 +118,10 @@ bash .ci/setup && make test    # unit tests, then signoff run on signoff/sar_cor
 ```
 
 `.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and on the column.
-It took 14 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
+It runs the two configurations side by side, the core's on 2 jobs and the column's on the rest, and took 11 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
 met. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`. Its plots are drawn by `make plots
-RESULTS=<signoff's output folder of the column>` from a finished run, never in CI.
+RESULTS=<signoff's output folder of the column>` from a finished run, never in CI, and need matplotlib. The script also prints the row energy, the ENOB and the figure of merit.
 
 | Bench | File | What it runs |
 |---|---|---|
