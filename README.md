@@ -50,7 +50,8 @@ extracted core. Every figure is from the 45-cycle row (0.9 us).
 
 Every figure comes from `.ci/run` in a fresh clone of main at commit fa7b339 on 2026-12-22 with an
 empty HOME (signoff 1.6c), which took 11 minutes on 8 cores with the two configurations side by
-side. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
+side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at bbac22c, whose code is the
+same, exited 0 after 3 minutes. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
 signoff/daubranch_sar.toml` gave SIGNOFF PASS, 16 of 16 specification items and the three faults.
 The ramp's transient took 134 s at tt, 146 s at ss_cold and 131 s at ff_hot of one thread (ramp.log's
 analysis time). In every view the noise is an estimate from .noise in the comparing and auto-zero
