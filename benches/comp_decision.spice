@@ -5,6 +5,7 @@ comp_decision: comparator decisions through the serving reset branch after full-
 .param vsig=0.9       $ bank plate level while the bank samples
 .param vrst=1.40      $ reset level on branch a, at vr4, so that rh moves vn by its injection alone
 .param tclk=20n
+.param tdrv=3n      $ the switch lines' and drivers' share of a decision, before the plate moves
 .param tr0=100n       $ cycle 0 of the serving row, after cycles 40 to 44 of the row in which a sampled
 .param lsb={1/1024}   $ 0.977 mV at the converter input
 .param probe=0.01     $ plate step between the last two latch edges, in the runs without trials
@@ -52,18 +53,19 @@ rpga pga vin 2k
 * Without trials the plate stays at vsig but for the probe step. From cycle 11 each segment takes
 * out the residual vp - vn and the comparator threshold that the calibration runs found at that
 * latch edge, so that each trial is taken about the comparator's own threshold. Each trial lasts
-* its decision's cycles, four for the coarse ones and three for the fine ones.
-vplate plate_feed 0 pwl(0 {vsig} {tr0+11*tclk} {vsig}
-+ {tr0+11*tclk+1n} {vsig+trials*trial0*lsb-corr0/gain} {tr0+15*tclk} {vsig+trials*trial0*lsb-corr0/gain}
-+ {tr0+15*tclk+1n} {vsig+trials*trial1*lsb-corr1/gain} {tr0+19*tclk} {vsig+trials*trial1*lsb-corr1/gain}
-+ {tr0+19*tclk+1n} {vsig+trials*trial2*lsb-corr2/gain} {tr0+22*tclk} {vsig+trials*trial2*lsb-corr2/gain}
-+ {tr0+22*tclk+1n} {vsig+trials*trial3*lsb-corr3/gain} {tr0+25*tclk} {vsig+trials*trial3*lsb-corr3/gain}
-+ {tr0+25*tclk+1n} {vsig+trials*trial4*lsb-corr4/gain} {tr0+28*tclk} {vsig+trials*trial4*lsb-corr4/gain}
-+ {tr0+28*tclk+1n} {vsig+trials*trial5*lsb-corr5/gain} {tr0+31*tclk} {vsig+trials*trial5*lsb-corr5/gain}
-+ {tr0+31*tclk+1n} {vsig+trials*trial6*lsb-corr6/gain} {tr0+34*tclk} {vsig+trials*trial6*lsb-corr6/gain}
-+ {tr0+34*tclk+1n} {vsig+trials*trial7*lsb-corr7/gain} {tr0+37*tclk} {vsig+trials*trial7*lsb-corr7/gain}
-+ {tr0+37*tclk+1n} {vsig+trials*trial8*lsb-corr8/gain} {tr0+40*tclk} {vsig+trials*trial8*lsb-corr8/gain}
-+ {tr0+40*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain} {tr0+40.5*tclk} {vsig+trials*trial9*lsb-corr9/gain}
+* its decision's cycles, four for the coarse ones and three for the fine ones, and moves the plate
+* tdrv after the edge, so that the comparator gets no more time than in a conversion.
+vplate plate_feed 0 pwl(0 {vsig} {tr0+11*tclk+tdrv} {vsig}
++ {tr0+11*tclk+tdrv+1n} {vsig+trials*trial0*lsb-corr0/gain} {tr0+15*tclk+tdrv} {vsig+trials*trial0*lsb-corr0/gain}
++ {tr0+15*tclk+tdrv+1n} {vsig+trials*trial1*lsb-corr1/gain} {tr0+19*tclk+tdrv} {vsig+trials*trial1*lsb-corr1/gain}
++ {tr0+19*tclk+tdrv+1n} {vsig+trials*trial2*lsb-corr2/gain} {tr0+22*tclk+tdrv} {vsig+trials*trial2*lsb-corr2/gain}
++ {tr0+22*tclk+tdrv+1n} {vsig+trials*trial3*lsb-corr3/gain} {tr0+25*tclk+tdrv} {vsig+trials*trial3*lsb-corr3/gain}
++ {tr0+25*tclk+tdrv+1n} {vsig+trials*trial4*lsb-corr4/gain} {tr0+28*tclk+tdrv} {vsig+trials*trial4*lsb-corr4/gain}
++ {tr0+28*tclk+tdrv+1n} {vsig+trials*trial5*lsb-corr5/gain} {tr0+31*tclk+tdrv} {vsig+trials*trial5*lsb-corr5/gain}
++ {tr0+31*tclk+tdrv+1n} {vsig+trials*trial6*lsb-corr6/gain} {tr0+34*tclk+tdrv} {vsig+trials*trial6*lsb-corr6/gain}
++ {tr0+34*tclk+tdrv+1n} {vsig+trials*trial7*lsb-corr7/gain} {tr0+37*tclk+tdrv} {vsig+trials*trial7*lsb-corr7/gain}
++ {tr0+37*tclk+tdrv+1n} {vsig+trials*trial8*lsb-corr8/gain} {tr0+40*tclk+tdrv} {vsig+trials*trial8*lsb-corr8/gain}
++ {tr0+40*tclk+tdrv+1n} {vsig+trials*trial9*lsb-corr9/gain} {tr0+40.5*tclk} {vsig+trials*trial9*lsb-corr9/gain}
 + {tr0+40.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe} {tr0+41.5*tclk} {vsig+trials*trial9*lsb-corr9/gain+(1-trials)*probe}
 + {tr0+41.5*tclk+1n} {vsig+trials*trial9*lsb-corr9/gain})
 rplate plate_feed plate 200

@@ -107,7 +107,8 @@ def deck(header, netlist, rows, stop):
         f'.include "{ROOT}/cells/sar_column.spice"',
         '.include "ctrl_io.spice"',
         '.model sar_ctrl_logic d_cosim simulation="./sar_ctrl_cosim.so" delay=0.2n',
-        # KLU, bypass and the step cap below left every code at tt as it was and moved vn by under 20 uV
+        # Against trtol 1, a 0.5 ns step and the sparse solver, these settings left every code at tt
+        # as it was and moved vp - vn at the latch edges by up to 72 uV, under 0.1 LSB.
         ".option reltol=1e-4 method=gear klu bypass=1",
         # ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is set. It is set to
         # the default 7, which the column's analog benches run with at the same reltol.

@@ -34,17 +34,20 @@ set_false_path -from [get_cells {latch_fall*}] -fall_to [get_ports latch]
 # other inputs
 # The bench switches row at the falling edge, and a source on the rising edge is allowed for hold.
 # rst_n gets the same budget, so that its release is timed for recovery and removal like a row start.
+# latch_fall copies latch_rise on the falling edge, at the instant rst_n may be released, and its
+# input is low after reset, so its recovery from rst_n is not timed.
 set_input_delay {*}$outside -max 10 [get_ports {row rst_n}]
 set_input_delay {*}$outside -min 0 [get_ports {row rst_n}]
+set_false_path -from [get_ports rst_n] -to [get_cells {latch_fall*}]
 
 # outputs
 set control [get_ports {samp conv dl[*] th[*] tl[*] rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs}]
 set results [get_ports {code[*] valid branch}]
 
-# A new trial (dl, th, tl, or rh and conv for the first) is judged when latch rises three cycles
-# later. The driver's 3 ns, the DAC's 20 ns and the preamps' 30 ns leave 7 of those 60 ns, so the
-# switch lines must leave within 6 ns and give buf_2 the last one. The other switches share it.
-set_output_delay {*}$outside -max 14 $control
+# A new trial (dl, th, tl, or rh and conv for the first) is judged when latch rises 50 ns later in
+# a fine decision. The driver's 3 ns, the DAC's 12 ns and the preamps' 30 ns leave 5 of them, so the
+# switch lines must leave within 2 ns and give buf_2 the next one. The other switches share it.
+set_output_delay {*}$outside -max 18 $control
 
 # half the cycle is left to the readout
 set_output_delay {*}$outside -max 10 $results
