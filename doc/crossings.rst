@@ -204,8 +204,10 @@ Results
 
 Every figure below comes from the extracted sar_core on the 45-cycle schedule, with sar_drv,
 sar_sample and sar_cdac as schematics, at commit 0ffe890. The crossings come from one ``make
-crossings-blocks`` run. At the three CI corners comp_decision comes from ``signoff sim
-benches/crossings.toml comp_decision --corner CORNER --samples 0 -j 1``, dac_settle at tt from the
+crossings-blocks`` run. comp_decision at every corner comes from ``signoff sim
+benches/crossings.toml comp_decision --corner CORNER --samples 0 -j 1`` at commit f254b87,
+which moves each trial's plate 3 ns after its clock edge (the switch lines' and drivers' share),
+dac_settle at tt from the
 same command, the branch difference from ``signoff run signoff/sar_core.toml`` (no mismatch), and
 noise from ``signoff sim signoff/daubranch_sar.toml noise --corner CORNER``. The noise bench runs
 at 85 C at every corner, as its row requires.
@@ -224,7 +226,7 @@ at 85 C at every corner, as its row requires.
      - noise_uv (350)
      - k, kr apart (0.5 %)
    * - tt
-     - 3.09
+     - 2.81
      - 2.05
      - 10
      - 0
@@ -233,8 +235,8 @@ at 85 C at every corner, as its row requires.
      - 183.0
      - -0.09 %
    * - ss_cold
-     - 3.21
-     - 3.08
+     - 2.91
+     - 3.09
      - 10
      -
      -
@@ -242,7 +244,7 @@ at 85 C at every corner, as its row requires.
      - 176.0
      - -0.05 %
    * - ff_hot
-     - 3.07
+     - 2.84
      - 1.64
      - 10
      -
@@ -251,8 +253,8 @@ at 85 C at every corner, as its row requires.
      - 192.5
      - -0.13 %
    * - ss_1v7_85c
-     - 2.37
-     - 2.65
+     - 1.75
+     - 2.68
      - 10
      - 0.0010
      - 0.020
@@ -260,7 +262,7 @@ at 85 C at every corner, as its row requires.
      - 189.3
      - -0.05 %
    * - ff_1v7_85c
-     - 3.35
+     - 2.75
      - 1.90
      - 10
      - 0.0010
@@ -269,7 +271,7 @@ at 85 C at every corner, as its row requires.
      - 181.4
      - -0.08 %
    * - ff_1v9_m20c
-     - 3.58
+     - 3.48
      - 1.60
      - 10
      - 0
@@ -278,8 +280,8 @@ at 85 C at every corner, as its row requires.
      - 177.7
      - -0.11 %
    * - tt_rc_high
-     - 2.44
-     - 2.06
+     - 1.71
+     - 2.09
      - 10
      - 0
      - 0.020
@@ -287,7 +289,7 @@ at 85 C at every corner, as its row requires.
      - 170.0
      - -0.07 %
    * - tt_rc_low
-     - 3.30
+     - 3.20
      - 2.06
      - 10
      - 0
@@ -343,7 +345,7 @@ the same way as vp's, so vp and vn keep alike switches.
 
 With the change, trial 1 at ff_1v7_85c reads -298 uV, so the first coarse trial lowers vp by 73 uV
 (0.08 LSB at the converter input, within the 0.1 LSB budget), and all ten trials are decided right
-with a margin of 3.35 mV. At ff_hot the gates sit 0.43 V above vp at 1.9 V, and the same operating
+with a margin of 2.75 mV. At ff_hot the gates sit 0.43 V above vp at 1.9 V, and the same operating
 point gives 0.13 nA before and 0.05 nA now, which is why ff_hot and ff_1v9_m20c were never
 affected.
 

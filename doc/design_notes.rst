@@ -197,6 +197,8 @@ Row at 0.9 us
   mean code offset, and vn moved by 20 to 41 uV. Row 2 of the ramp lies about 0.05 LSB from the
   253/254 transition at tt, which is below what reltol 1e-4 resolves, so its code can change with
   any numerical setting.
+- clk, row and rst_n reach only sar_ctrl, which runs in d_cosim, so the ramp drives them from a
+  digital source with no analog edge. No analog block of the column sees them.
 - The ramp first printed row_period_us 0.900002 and missed the stretch row, because the flagged
   first row's sampling edge comes 2 to 4 ps early after reset. The row period is taken over the rows
   after the flagged one.

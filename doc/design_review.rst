@@ -15,7 +15,8 @@ no ramp, DRC or LVS run. R31 to R35 come from a reading of the plan as changed b
 logic bench, the flow and the idle branch's new rz timing, with the specification, those files, short
 logic runs and short decks. R36 to R41 come from a reading of the plan's 0.9 us row and column strip
 at commit 715bdd0, with further stimuli on the extracted core at the three corners and at ff, 1.7 V,
-85 C. Each finding is listed with the case that fails, its severity, the fix and
+85 C. R42 to R45 come from a reading of the plan and of the change that built the 0.9 us row, with
+short logic runs, block decks at ss_cold and ss 1.7 V 85 C, and two ramps at tt. Each finding is listed with the case that fails, its severity, the fix and
 the test or run that covers it. A finding whose part is not built yet names the part, and the part
 stands in ``signoff/pending``.
 
@@ -80,7 +81,9 @@ stands in ``signoff/pending``.
      - At 0.9 us (3 cycles a decision) the inputs are ready after the last rising edge of the slot.
      - minor (stretch)
      - At 0.9 us the latch fires on the falling clock edge.
-     - Not built. The 1.1 us schedule is the one built, so the stretch row period stays unmet.
+     - The logic bench checks that latch rises only at the falling edge in each decision's last cycle,
+       and comp_decision decides all ten trials right on that timing at every corner and crossing.
+       row_period_stretch reads 0.9 us at the three corners.
    * - R8
      - ss at 1.7 V and 85 C is no CI corner, and the tap switches reach 1.45 times their ss_cold
        resistance there.
@@ -118,19 +121,20 @@ stands in ``signoff/pending``.
      - The ramp read vn at cycle 13.5, during the first coarse trial, where vp sits up to 0.46 V away
        and pre1 couples about 1.5 mV back onto vn, so ``vn_fit_mv`` showed coupling and not branch gain.
      - minor
-     - vn is read at cycle 49.5, in the last decision, where vp is within a few LSB of vn.
+     - vn is read in the last decision (cycle 42.0 of the 45-cycle row), where vp is within a few
+       LSB of vn.
      - The ramp's ``vn_fit_mv``.
    * - R13
      - A frame whose first row follows the previous frame within 8 spare cycles is not flagged.
      - none
      - No fault: without a pause the PGA presents the first reset level during the previous row, as
        in any row, so the sample is not stale. The README states when a priming row is needed.
-     - The logic bench's row spacings of 56 and 63 cycles, which stay valid.
+     - The logic bench's row spacings of 46 and 53 cycles, which stay valid.
    * - R14
      - sar_ctrl cannot run the 0.9 us schedule, because its latch comes only from a rising edge.
      - minor (stretch)
-     - Not built, with R7.
-     - The stretch row period stays unmet.
+     - sar_ctrl fires the latch on the falling edge, with R7.
+     - ``logic_bench`` and ``row_period_stretch``.
    * - R15
      - The code error at ff_hot is 6.3 LSB against the 6 LSB budget (limit 16 LSB), and the spread
        over corners is 5.8 LSB. The nfet dummies of the azi switches are gated one inverter earlier
@@ -321,7 +325,8 @@ stands in ``signoff/pending``.
        6 um fingers with the same width, length and gate area, and the azi switch reads 1.15 kohm at
        vcm at ss_cold (1.22 kohm before). The leak is 2.3 nA and the first coarse trial's droop 73 uV.
      - comp_decision decides all ten trials right at tt, ss_cold, ff_hot and the five crossings, with
-       margin_mv 2.37 to 3.58 mV (``make crossings-blocks`` at 0ffe890). The crossing row left
+       margin_mv 1.71 to 3.48 mV (``signoff sim`` at every corner at f254b87, with the plate moving at the
+       drivers' time, R42). The crossing row left
        ``signoff/pending``.
    * - R37
      - Abutment cannot bring the loads of nets that cross a leaf into the leaf's extraction.
@@ -359,3 +364,34 @@ stands in ``signoff/pending``.
        22 to 43, the latch in each decision's last half cycle). Mutants with the 55-cycle row, a
        rising-edge latch or rs off after the row's end gave 1325, 465 and 691 failures, run once by
        hand. row_period_stretch reads 0.9 us at the three corners.
+   * - R42
+     - The SDC let the switch lines leave 6 ns after the edge, from the 60 ns decision of the 55-cycle
+       row. With the driver's 3 ns and a DAC that takes its 12 ns budget after that, the +0.25 LSB
+       trial after a -512 LSB one was decided wrong at ss, 1.7 V, 85 C (margin -2.32 mV). comp_decision
+       stepped its plate at the edge and so did not show it.
+     - minor
+     - The switch lines must leave within 2 ns (output delay 18 ns), and comp_decision moves each
+       plate 3 ns after its edge. The real drivers and bank settle to 1/4 LSB in 7 to 8 ns.
+     - ``flow_setup`` (0.307 ns at ss_100C_1v60 in a flow run at f254b87), and comp_decision at every
+       corner and crossing (margin 1.71 to 3.48 mV).
+   * - R43
+     - rst_n's input delay puts its release at the falling edge, where the new register latch_fall
+       is clocked, so its recovery was timed with no time at all and passed by 0.088 ns only through
+       the cell's negative recovery time. The register's input is low after reset.
+     - minor
+     - The SDC leaves the recovery of latch_fall from rst_n untimed, with the reason.
+     - ``flow_setup``, whose worst path moved to the switch lines.
+   * - R44
+     - The ramp's faster settings were said to move vn by under 20 uV. Against the old settings at
+       tt, vn moved by 26 to 56 uV and vp - vn at the latch edges by up to 72 uV, more than row 2's
+       distance of about 0.05 LSB from its transition.
+     - minor
+     - The ramp's comment gives 72 uV, and the design notes say that row 2's code is set by numerics.
+       No code changed at tt.
+     - Two ramps at tt with vp and vn read at every latch edge, run by hand.
+   * - R45
+     - The datasheet, README, crossings page, this table (R7, R12 to R14) and the pending list still
+       described the 55-cycle row and the unmended leak.
+     - minor
+     - Updated with the CI run at fa7b339.
+     - Reading.
