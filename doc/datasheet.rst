@@ -245,7 +245,7 @@ Results
 Each line of the table is one view. The extracted line is the column with the drawn core's
 capacitance extraction and the other blocks as schematics, and the model line is the real-number
 model with parameters from that extraction. Every figure is from ``.ci/run`` in a fresh clone at
-commit fa7b339 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in
+commit cf6cf10 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in
 the comparing and auto-zero states plus kT/C, not transient noise runs. The idd row is held at tt
 only, and the ss_cold and ff_hot figures are printed by the same ramp.
 
@@ -346,10 +346,10 @@ conversion step is 105 fJ (``make plots`` from the run above). The logic supply 
 
 sar_ctrl passed its self-checking bench with no failure in 2549 checks and left no unknown output
 bit after reset in Icarus. The stock OpenROAD flow synthesised it to 358 cells on sky130_fd_sc_hd,
-routed it with no violation, and with the 5 % derate the worst setup slack was 0.279 ns
-(ss_100C_1v60) and 0.088 ns (ff_n40C_1v95), and the worst hold slack 0.772 and 0.246 ns. The tightest
-paths are cmp, which reaches the registers half a cycle after the falling-edge latch, and rst_n's
-recovery at the falling-edge register.
+routed it with no violation, and with the 5 % derate the worst setup slack was 0.307 ns
+(ss_100C_1v60) and 1.119 ns (ff_n40C_1v95), and the worst hold slack 0.757 and 0.248 ns. The tightest
+paths are the switch lines, which must leave within 2 ns of the edge, and cmp, which reaches the
+registers half a cycle after the falling-edge latch.
 
 .. image:: ramp_codes.png
 

@@ -46,14 +46,14 @@ extracted core. Every figure is from the 45-cycle row (0.9 us).
 | Missing codes of the model, 10 samples (model_missing) | 0 | model | | 0 | | |
 | Logic bench failures (logic_bench) and unknown outputs after reset (logic_reset) | 0 and 0 | RTL in Icarus | 0 and 0 | | | |
 | Routing violations (flow_routed) | 0 | routed sar_ctrl | 0 | | | |
-| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | setup 0.279 ns at ss_100C_1v60 and 0.088 ns at ff_n40C_1v95, hold 0.772 and 0.246 ns | | | 0.088 ns |
+| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | setup 0.307 ns at ss_100C_1v60 and 1.119 ns at ff_n40C_1v95, hold 0.757 and 0.248 ns | | | 0.248 ns |
 
-Every figure comes from `.ci/run` in a fresh clone of main at commit fa7b339 on 2026-12-22 with an
-empty HOME (signoff 1.6c), which took 11 minutes on 8 cores with the two configurations side by
-side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at bbac22c, whose code is the
+Every figure comes from `.ci/run` in a fresh clone of main at commit cf6cf10 on 2026-12-22 with an
+empty HOME and the shared documents beside it (signoff 1.6c), which took 10 minutes on 8 cores with
+the two configurations side by side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at bbac22c, whose code is the
 same, exited 0 after 3 minutes. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
-signoff/daubranch_sar.toml` gave SIGNOFF PASS, 16 of 16 specification items and the three faults.
-The ramp's transient took 134 s at tt, 146 s at ss_cold and 131 s at ff_hot of one thread (ramp.log's
+signoff/daubranch_sar.toml` gave SIGNOFF PASS, 16 of 16 specification items, the three faults and the lock.
+The ramp's transient took 118 s at tt, 129 s at ss_cold and 114 s at ff_hot of one thread (ramp.log's
 analysis time). In every view the noise is an estimate from .noise in the comparing and auto-zero
 states plus kT/C, not a transient noise run. The schematic view (estimated wire loads, no drawn core)
 was last run on the 55-cycle row at commit 92c0fe9 and is not repeated.
@@ -119,7 +119,7 @@ bash .ci/setup && make test    # unit tests, then signoff run on signoff/sar_cor
 ```
 
 `.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core and on the column.
-It runs the two configurations side by side, the core's on 2 jobs and the column's on the rest, and took 11 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
+It runs the two configurations side by side, the core's on 2 jobs and the column's on the rest, and took 10 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
 met. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`. Its plots are drawn by `make plots
 RESULTS=<signoff's output folder of the column>` from a finished run, never in CI, and need matplotlib. The script also prints the row energy, the ENOB and the figure of merit.
