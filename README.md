@@ -50,8 +50,8 @@ extracted core. Every figure is from the 45-cycle row (0.9 us).
 
 Every figure comes from `.ci/run` in a fresh clone of main at commit cf6cf10 on 2026-12-22 with an
 empty HOME and the shared documents beside it (signoff 1.6c), which took 10 minutes on 8 cores with
-the two configurations side by side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at bbac22c, whose code is the
-same, exited 0 after 3 minutes. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
+the two configurations side by side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at 8ac1de8 exited 0 after 3
+minutes. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
 signoff/daubranch_sar.toml` gave SIGNOFF PASS, 16 of 16 specification items, the three faults and the lock.
 The ramp's transient took 118 s at tt, 129 s at ss_cold and 114 s at ff_hot of one thread (ramp.log's
 analysis time). In every view the noise is an estimate from .noise in the comparing and auto-zero
