@@ -12,7 +12,7 @@ CONFIG := signoff/daubranch_sar.toml
 CORE   := signoff/sar_core.toml
 JOBS   ?= $(shell nproc)
 # the core's configuration is the shorter, so the column gets the rest of the cores
-CORE_JOBS   ?= 2
+CORE_JOBS   ?= $(shell echo $$(( $(JOBS) > 3 ? 2 : 1 )))
 COLUMN_JOBS ?= $(shell jobs=$$(( $(JOBS) - $(CORE_JOBS) )); echo $$(( jobs > 1 ? jobs : 1 )))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -128,7 +128,7 @@ module sar_ctrl #(
     assign idle_rz    = next_counting && next_cycle >= CW'(IDLE_RZ_ON) && next_cycle < CW'(IDLE_RZ_OFF);
     assign idle_rs    = next_counting && next_cycle >= CW'(IDLE_RS_ON) && next_cycle < CW'(IDLE_RS_OFF);
     assign latch_next = in_conv && deciding && next_cycle == DECISION_END[CW*decision +: CW] - 1'b1;
-    assign decide     = next_counting && !row_start && deciding && next_cycle == DECISION_END[CW*decision +: CW];
+    assign decide     = next_counting && deciding && next_cycle == DECISION_END[CW*decision +: CW];
 
     // switch outputs
     // The latch fires on the falling edge in the last cycle of its decision, so the comparator gets
