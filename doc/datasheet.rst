@@ -32,7 +32,7 @@ and one bank.
    * - Comparator
      - two diode-loaded preamplifiers with output offset storage, StrongARM latch and SR latch
    * - Control
-     - one SystemVerilog module, sar_ctrl, 358 cells of sky130_fd_sc_hd after synthesis in the stock OpenROAD flow
+     - one SystemVerilog module, sar_ctrl, 369 cells of sky130_fd_sc_hd after synthesis in the stock OpenROAD flow
 
 Block diagram
 -------------
@@ -245,7 +245,7 @@ Results
 Each line of the table is one view. The extracted line is the column with the drawn core's
 capacitance extraction and the other blocks as schematics, and the model line is the real-number
 model with parameters from that extraction. Every figure is from ``.ci/run`` in a fresh clone at
-commit cf6cf10 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in
+commit b6ebb63 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in
 the comparing and auto-zero states plus kT/C, not transient noise runs. The idd row is held at tt
 only, and the ss_cold and ff_hot figures are printed by the same ramp.
 
@@ -345,9 +345,9 @@ give an SNR of 60.4 dB for a full-scale sine of the 1.0 V span and an ENOB of 9.
 conversion step is 105 fJ (``make plots`` from the run above). The logic supply is not included.
 
 sar_ctrl passed its self-checking bench with no failure in 2549 checks and left no unknown output
-bit after reset in Icarus. The stock OpenROAD flow synthesised it to 358 cells on sky130_fd_sc_hd,
-routed it with no violation, and with the 5 % derate the worst setup slack was 0.307 ns
-(ss_100C_1v60) and 1.119 ns (ff_n40C_1v95), and the worst hold slack 0.757 and 0.248 ns. The tightest
+bit after reset in Icarus. The stock OpenROAD flow synthesised it to 369 cells on sky130_fd_sc_hd,
+routed it with no violation, and with the 5 % derate the worst setup slack was 0.250 ns
+(ss_100C_1v60) and 1.095 ns (ff_n40C_1v95), and the worst hold slack 0.727 and 0.248 ns. The tightest
 paths are the switch lines, which must leave within 2 ns of the edge, and cmp, which reaches the
 registers half a cycle after the falling-edge latch.
 

@@ -351,9 +351,9 @@ stands in ``signoff/pending``.
      - serious
      - One ramp a corner, the configurations side by side with the cores shared out.
      - The Makefile runs the core's configuration on 2 jobs beside the column's. The ramp's transient
-       takes 114 to 129 s a corner (ngspice's trtol, forced to 1 by the XSPICE devices, is set back
+       takes 117 to 126 s a corner (ngspice's trtol, forced to 1 by the XSPICE devices, is set back
        to 7 with ``xtrtol``, KLU and bypass, a 5 ns step cap and digital clock sources), and
-       ``.ci/run`` took 10 minutes on 8 cores at cf6cf10.
+       ``.ci/run`` took 10 minutes on 8 cores at b6ebb63.
    * - R41
      - A 45-cycle row with S of 6 cycles opens azi 140 ns after the PGA's step and leaves 0.53 LSB of
        sampling error.
@@ -372,7 +372,7 @@ stands in ``signoff/pending``.
      - minor
      - The switch lines must leave within 2 ns (output delay 18 ns), and comp_decision moves each
        plate 3 ns after its edge. The real drivers and bank settle to 1/4 LSB in 7 to 8 ns.
-     - ``flow_setup`` (0.307 ns at ss_100C_1v60 in the CI run at cf6cf10), and comp_decision at every
+     - ``flow_setup`` (0.250 ns at ss_100C_1v60 in the CI run at b6ebb63), and comp_decision at every
        corner and crossing (margin 1.71 to 3.48 mV).
    * - R43
      - rst_n's input delay puts its release at the falling edge, where the new register latch_fall
@@ -380,7 +380,7 @@ stands in ``signoff/pending``.
        the cell's negative recovery time. The register's input is low after reset.
      - minor
      - The SDC leaves the recovery of latch_fall from rst_n untimed, with the reason.
-     - ``flow_setup`` and ``flow_hold`` (0.307 and 0.248 ns in the CI run at cf6cf10).
+     - ``flow_setup`` and ``flow_hold`` (0.250 and 0.248 ns in the CI run at b6ebb63).
    * - R44
      - The ramp's faster settings were said to move vn by under 20 uV. Against the old settings at
        tt, vn moved by 26 to 56 uV and vp - vn at the latch edges by up to 72 uV, more than row 2's
@@ -393,5 +393,5 @@ stands in ``signoff/pending``.
      - The datasheet, README, crossings page, this table (R7, R12 to R14) and the pending list still
        described the 55-cycle row and the unmended leak.
      - minor
-     - Updated with the CI run at cf6cf10.
+     - Updated with the CI run at b6ebb63.
      - Reading.

@@ -46,14 +46,14 @@ extracted core. Every figure is from the 45-cycle row (0.9 us).
 | Missing codes of the model, 10 samples (model_missing) | 0 | model | | 0 | | |
 | Logic bench failures (logic_bench) and unknown outputs after reset (logic_reset) | 0 and 0 | RTL in Icarus | 0 and 0 | | | |
 | Routing violations (flow_routed) | 0 | routed sar_ctrl | 0 | | | |
-| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | setup 0.307 ns at ss_100C_1v60 and 1.119 ns at ff_n40C_1v95, hold 0.757 and 0.248 ns | | | 0.248 ns |
+| Worst setup and hold slack, 5 % derate (flow_setup, flow_hold) | 0 ns | routed sar_ctrl | setup 0.250 ns at ss_100C_1v60 and 1.095 ns at ff_n40C_1v95, hold 0.727 and 0.248 ns | | | 0.248 ns |
 
-Every figure comes from `.ci/run` in a fresh clone of main at commit cf6cf10 on 2026-12-22 with an
+Every figure comes from `.ci/run` in a fresh clone of main at commit b6ebb63 on 2026-12-22 with an
 empty HOME and the shared documents beside it (signoff 1.6c), which took 10 minutes on 8 cores with
-the two configurations side by side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at 8ac1de8 exited 0 after 3
-minutes. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
+the two configurations side by side, and `bash .ci/setup && make` in a fresh clone with an empty HOME at 8ac1de8, whose ramp is the
+same, exited 0 after 3 minutes. `signoff run signoff/sar_core.toml` gave SIGNOFF PASS and `signoff run
 signoff/daubranch_sar.toml` gave SIGNOFF PASS, 16 of 16 specification items, the three faults and the lock.
-The ramp's transient took 118 s at tt, 129 s at ss_cold and 114 s at ff_hot of one thread (ramp.log's
+The ramp's transient took 126 s at tt, 121 s at ss_cold and 117 s at ff_hot of one thread (ramp.log's
 analysis time). In every view the noise is an estimate from .noise in the comparing and auto-zero
 states plus kT/C, not a transient noise run. The schematic view (estimated wire loads, no drawn core)
 was last run on the 55-cycle row at commit 92c0fe9 and is not repeated.
@@ -84,7 +84,7 @@ about 0.2 mV from row to row at tt. At the crossing ss, 1.7 V, 85 C the ramp's m
 | sar_drv | cells/sar_drv.spice | tap multiplexers, break-before-make reference gates, gate-pair drivers | schematic |
 | sar_core | cells/sar_core.spice, layout/sar_core.tcl | sar_comp, sar_rstbr A and B, and copies of the rc switches on vp | extracted |
 | sar_column | cells/sar_column.spice | the top level that benches include | |
-| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim, Icarus in the logic bench, 358 cells of sky130_fd_sc_hd after synthesis |
+| sar_ctrl | rtl/sar_ctrl.sv | sequencing, SAR register, tap selection, branch alternation | Verilator through d_cosim, Icarus in the logic bench, 369 cells of sky130_fd_sc_hd after synthesis |
 | sar_column_model | model/sar_column_model.sv | real-number model of sar_column, driven by sar_ctrl | Icarus |
 
 The row schedule, the ports and the budgets follow daubranch-sar architecture, sections Blocks and
