@@ -66,7 +66,13 @@ layout:
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/sar_core.tcl) > magic.log 2>&1 < /dev/null
 	test -s $(BUILD)/gds/sar_core.gds
 
+# The compiled library must carry the marker that only the patched shim defines. A stock shim, which
+# vlnggen takes silently when it misses the patched one, reads every control bit above 31 wrong.
 rtl: $(COSIM)
+	@nm -D --defined-only $(COSIM) | grep -q ' sar_ctrl_shim_wide$$' || { \
+		echo "rtl: $(COSIM) was not compiled from the patched shim in $(SHIM)/src" >&2; \
+		echo "rtl: its output bits above 31 would come back wrong, so the library is removed" >&2; \
+		rm -f $(COSIM); exit 1; }
 
 # The stock verilator_shim.cpp reads output bits with an int shift, so every bit above 31 of the
 # 41-bit output vector comes back wrong. vlnggen is pointed at a copy with 64-bit shifts instead.
@@ -76,10 +82,15 @@ $(SHIM)/src/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
 	cp -r $(NGSPICE_SCRIPTS)/src $(SHIM)/src
 	sed -i 's/(1 << /(1ULL << /g' $@
 	! grep -q '(1 << ' $@
+	echo 'extern "C" const char sar_ctrl_shim_wide[] = "output bits read with 64-bit shifts";' >> $@
 
+# ngspice's set lowers the case of its value, and vlnggen reads sourcepath with set, so an absolute
+# path holding a capital misses the copy. The copy is named relative to build/, where vlnggen runs,
+# and the leading ./ makes vlnggen give the compiler an include path that also holds from the
+# object folder.
 $(COSIM): $(RTL) $(SHIM)/src/verilator_shim.cpp
 	rm -rf $(BUILD)/sar_ctrl_cosim_obj_dir $@
-	echo "set sourcepath = ( $(SHIM) $(NGSPICE_SCRIPTS) )" > $(BUILD)/.spiceinit
+	echo "set sourcepath = ( ./shim $(NGSPICE_SCRIPTS) )" > $(BUILD)/.spiceinit
 	cd $(BUILD) && $(NGSPICE) vlnggen \
 		$(abspath rtl/sar_ctrl_cosim.v) $(abspath rtl/sar_ctrl.sv)
 	test -f $@

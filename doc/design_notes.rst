@@ -92,6 +92,16 @@ Logic and cosimulation
   rst_n edge when rst_n starts low, and the first zero state was not idle. The reset state of
   sar_ctrl is now all zeros, with th and tl stored with their vr2 bit inverted.
 - vlnggen took --top-module as an option of ngspice. It is left out, and Verilator finds the top.
+- In a clone whose path held a capital letter the ramp failed after its first row (samp fell twice,
+  then every measure failed). ngspice's ``set`` lowers the case of its value, and both build/.spiceinit
+  and vlnggen pass the shim's path through ``set``. The absolute path to the patched copy was missed,
+  vlnggen took the stock shim from the next sourcepath entry without a word, and ``make rtl`` exited 0.
+  The copy is now named ``./shim``, relative to build/ where vlnggen runs, and the leading ``./`` gives
+  the compiler an include path that also holds from the object folder. The patched copy defines the
+  symbol ``sar_ctrl_shim_wide``, and ``make rtl`` fails and removes the library when the symbol is
+  missing. tests/test_cosim.py builds the library under a folder named Projects/DauBranch and reads
+  from the compiler's dependency file which shim was compiled. Both of its tests failed on the earlier
+  Makefile.
 
 Planted fault
 -------------

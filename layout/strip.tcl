@@ -1,0 +1,43 @@
+# column strip shared by every leaf cell
+# Every leaf is exactly strip(width) wide with its lower left corner at the origin. The rails run
+# the whole height at both edges, so neighbouring columns share them and stacked leaves join them.
+array set strip {
+    width     20.0
+    rail      1.0
+    keep_out  1.3
+    edge_gap  0.7
+}
+
+# rails: avss on metal1 and avdd on metal2, each over x 0 to 1 and 19 to 20
+set strip_rails {avss metal1 avdd metal2}
+
+# Vertical lines where two stacked leaves meet, as name and x centre.
+# Plate lines, vin and the sampling gates cross on metal2, 0.3 um wide.
+set strip_plate_width 0.3
+set strip_plate_tracks {
+    b7 2.0  b6 2.6  b5 3.2  b4 3.8  b3 4.4  b2 5.0  b1 5.6  b0 6.2  bd 6.8
+    vin 7.4  sg 8.0  sg_b 8.6
+}
+
+# The branch gate pairs and the comparator lines pass the bank in one channel on metal1,
+# 0.23 um wide at a 0.46 um pitch, under the bank's driven bottom plates.
+set strip_channel_width 0.23
+set strip_channel_tracks {}
+set strip_channel_nets {
+    rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b
+    azi azs latch dout
+}
+for {set index 0} {$index < [llength $strip_channel_nets]} {incr index} {
+    lappend strip_channel_tracks [lindex $strip_channel_nets $index] [expr {9.6 + 0.46 * $index}]
+}
+
+# vp leaves the bank upward on metal4, centred on the strip's axis
+set strip_vp {metal4 10.0 1.0}
+
+# the reference taps cross sar_drv horizontally on metal3, from edge to edge
+set strip_global_width 0.8
+set strip_global_nets {vr0 vr1 vr2 vr3 vr4}
+
+proc strip_track_x {tracks name} {
+    return [dict get $tracks $name]
+}
