@@ -10,10 +10,11 @@ RTL   := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 CONFIG := signoff/daubranch_sar.toml
 CORE   := signoff/sar_core.toml
+LEAVES := signoff/sar_leaves.toml
 JOBS   ?= $(shell nproc)
-# the core's configuration is the shorter, so the column gets the rest of the cores
-CORE_JOBS   ?= $(shell echo $$(( $(JOBS) > 3 ? 2 : 1 )))
-COLUMN_JOBS ?= $(shell jobs=$$(( $(JOBS) - $(CORE_JOBS) )); echo $$(( jobs > 1 ? jobs : 1 )))
+# the core's and then the leaves' configurations run beside the column's, which is the longest
+SIDE_JOBS   ?= $(shell echo $$(( $(JOBS) > 3 ? 2 : 1 )))
+COLUMN_JOBS ?= $(shell jobs=$$(( $(JOBS) - $(SIDE_JOBS) )); echo $$(( jobs > 1 ? jobs : 1 )))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup rtl layout layout-picture plots ramp unit-test signoff test clean
@@ -31,25 +32,28 @@ ramp: rtl layout
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-# The two configurations run side by side with the cores shared out, and both must pass outright.
-# Neither run stops the other, and the target fails at the end if either failed.
+# The column's configuration runs beside the core's and the leaves', with the cores shared out, and
+# each must pass outright. No run stops another, and the target fails at the end if any failed.
 signoff: rtl layout
-	signoff run $(CORE) -j $(CORE_JOBS) > $(BUILD)/signoff_core.log & core=$$!; \
+	{ signoff run $(CORE) -j $(SIDE_JOBS) > $(BUILD)/signoff_core.log; \
+	  signoff run $(LEAVES) -j $(SIDE_JOBS) > $(BUILD)/signoff_leaves.log; } & side=$$!; \
 	signoff run $(CONFIG) -j $(COLUMN_JOBS) | tee $(BUILD)/signoff.log; \
-	wait $$core; \
-	echo "== $(CORE)"; cat $(BUILD)/signoff_core.log
+	wait $$side; \
+	echo "== $(CORE)"; cat $(BUILD)/signoff_core.log; \
+	echo "== $(LEAVES)"; cat $(BUILD)/signoff_leaves.log
 	@echo "pending:"; cat signoff/pending
 	@failed=""; \
-	for log in $(BUILD)/signoff_core.log $(BUILD)/signoff.log; do \
+	for log in $(BUILD)/signoff_core.log $(BUILD)/signoff_leaves.log $(BUILD)/signoff.log; do \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF PASS( |$$)' || failed="$$failed $$log"; \
 	done; \
 	test -z "$$failed" || { echo "no SIGNOFF PASS in$$failed"; exit 1; }
 
 test: rtl layout unit-test signoff
 
-# the committed picture of the drawn core, made by hand and never in CI
+# the committed pictures of the drawn core and of the strip's leaves, made by hand and never in CI
 layout-picture: layout
-	$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module} layout/picture.py build/gds/sar_core.gds doc/sar_core_layout.png
+	$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module} layout/picture.py doc/sar_core_layout.png build/gds/sar_core.gds
+	$${PYTHON_EXE} layout/picture.py doc/strip_layout.png build/gds/sar_cdac.gds build/gds/sar_sample.gds build/gds/sar_drv.gds
 
 # The datasheet's plots, drawn by hand from a finished signoff run of the column and never in CI.
 # RESULTS names that run's output folder.
@@ -58,13 +62,21 @@ RESULTS ?= $(BUILD)/signoff/daubranch_sar
 plots: layout-picture
 	$(PYTHON) doc/plots.py $(RESULTS)
 
-# always redrawn, because a fault patches the script and takes only seconds
+# Always redrawn, because a fault patches a script and a drawing takes seconds. Each cell is drawn in
+# its own folder, because Magic reads a stale .mag of the same name back.
+DRAWN := sar_core sar_cdac sar_sample sar_drv
+
 layout:
 	@test -f "$(MAGICRC)" || { echo "layout: no sky130A magicrc under PDK_ROOT" >&2; exit 1; }
-	rm -rf $(BUILD)/layout $(BUILD)/gds/sar_core.gds
-	mkdir -p $(BUILD)/layout $(BUILD)/gds
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/sar_core.tcl) > magic.log 2>&1 < /dev/null
-	test -s $(BUILD)/gds/sar_core.gds
+	rm -rf $(BUILD)/layout $(BUILD)/gds
+	mkdir -p $(BUILD)/gds
+	@for cell in $(DRAWN); do \
+		mkdir -p $(BUILD)/layout/$$cell; \
+		echo "magic: layout/$$cell.tcl"; \
+		(cd $(BUILD)/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout)/$$cell.tcl \
+			> magic.log 2>&1 < /dev/null) || { tail -20 $(BUILD)/layout/$$cell/magic.log; exit 1; }; \
+		test -s $(BUILD)/gds/$$cell.gds || { echo "layout: no $(BUILD)/gds/$$cell.gds" >&2; exit 1; }; \
+	done
 
 # The compiled library must carry the marker that only the patched shim defines. A stock shim, which
 # vlnggen takes silently when it misses the patched one, reads every control bit above 31 wrong.

@@ -109,9 +109,11 @@ xbrcb low_r avss avss dvdd dvdd rc_b sky130_fd_sc_hd__buf_2
 * devices under test
 xdrv vr0 vr1 vr2 vr3 vr4 b7 b6 b5 b4 b3 b2 b1 b0 bd samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
 + th3 th2 th1 th0 tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b sg sg_b
-+ rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd avss sar_drv
-xsmp vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b avdd avss sar_sample
-xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd avss sar_cdac
++ rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi avss avss avss avdd avss sar_drv
+xsmp vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b rsa rsa_b rha rha_b rza rza_b rca rca_b
++ rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi avss avss avss avdd avss sar_sample
+xdac top b7 b6 b5 b4 b3 b2 b1 b0 bd vin rsa rsa_b rha rha_b rza rza_b rca rca_b
++ rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi avss avss avss avdd avss sar_cdac
 
 * comparator input, vcm switch and preamp gate
 xazn vcm azi top avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ with the pfet, 570 ohm at tt, 1.5 kohm at ss_cold

@@ -104,6 +104,14 @@ def row_period_us(edges):
     return float(np.max(steps) * 1e6)
 
 
+def spread_ps(offsets):
+    """Largest minus smallest of edge offsets given in seconds, in ps."""
+    offsets = _series(offsets, "edge offsets")
+    if len(offsets) < 2:
+        raise MeasureError("a spread needs two edges")
+    return float((np.max(offsets) - np.min(offsets)) * 1e12)
+
+
 def average_current_ua(charges, start, stop):
     """Average current in uA from charges in coulomb drawn over [start, stop] in seconds."""
     if not stop > start:

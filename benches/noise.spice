@@ -83,9 +83,11 @@ btemp tsense 0 v = temper
 * column blocks, placed here rather than through sar_column so that probes inside the drawn core resolve
 xdrv vr0 vr1 vr2 vr3 vr4 b7 b6 b5 b4 b3 b2 b1 b0 bd samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
 + th3 th2 th1 th0 tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b sg sg_b
-+ rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd 0 sar_drv
-xsample vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b avdd 0 sar_sample
-xbank vp b7 b6 b5 b4 b3 b2 b1 b0 bd 0 sar_cdac
++ rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi azs latch dout avdd 0 sar_drv
+xsample vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b rsa rsa_b rha rha_b rza rza_b rca rca_b
++ rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi azs latch dout avdd 0 sar_sample
+xbank vp b7 b6 b5 b4 b3 b2 b1 b0 bd vin rsa rsa_b rha rha_b rza rza_b rca rca_b
++ rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi azs latch dout avdd 0 sar_cdac
 xcore vp vn vin vr4 vcm azi azs latch dout ibias rsa rsa_b rha rha_b rza rza_b rca rca_b
 + rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd 0 sar_core
 cwvp vp 0 5f    $ estimated wire load, vp from the bank to the core port, as in sar_column

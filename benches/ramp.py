@@ -47,6 +47,7 @@ EDGE = 20e-9
 CONTROL = ("samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 th3 th2 th1 th0 tl3 tl2 tl1 tl0 "
            "rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b azi azs latch")
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+COMMAND = "xio.pre_samp"    # sar_ctrl's samp out of its bridge, ahead of the kit buffer
 STIMULUS = "stimulus.txt"
 TICK = 1e-12
 
@@ -142,7 +143,14 @@ def deck(header, netlist, rows, stop):
     ]
     for row in range(rows):
         start = row_start(row)
+        # The row period is read on sar_ctrl's sampling command. The buffered line at the column
+        # wanders by a few ps from row to row with its load and the solver, which is printed apart.
+        # ngspice prints a measure to six digits, 10 ps at these times, so each edge is read against
+        # its row's start.
+        lines.append(f".meas tran command_fall{row} when v({COMMAND})={{vdd/2}} fall={row + 1}")
+        lines.append(f".meas tran command_late{row} param='command_fall{row}-{start:.9e}'")
         lines.append(f".meas tran samp_fall{row} when v(samp)={{vdd/2}} fall={row + 1}")
+        lines.append(f".meas tran samp_late{row} param='samp_fall{row}-{start:.9e}'")
         lines.append(f".meas tran branch_r{row} find v(branch) at={start + BRANCH_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran valid_r{row} find v(valid) at={start + CODE_CYCLE * CLOCK:.5e}")
         lines.append(f".meas tran vn_r{row} find v(xcol.vn) at={start + VN_CYCLE * CLOCK:.5e}")
@@ -150,7 +158,7 @@ def deck(header, netlist, rows, stop):
         lines += [f".meas tran {bit}_r{row} find v({bit}) at={start + CODE_CYCLE * CLOCK:.5e}" for bit in CODE_BITS]
     window = f"from={row_start(1):.5e} to={row_start(rows):.5e}"
     lines += [f".meas tran q_{source} integ i(v{source}) {window}" for source in SUPPLIES + REFERENCES]
-    saved = ["v(samp)", "v(branch)", "v(valid)", "v(xcol.vn)"] + [f"v({bit})" for bit in CODE_BITS]
+    saved = [f"v({COMMAND})", "v(samp)", "v(branch)", "v(valid)", "v(xcol.vn)"] + [f"v({bit})" for bit in CODE_BITS]
     saved += [f"i(v{source})" for source in SUPPLIES + REFERENCES]
     lines += [
         "",
@@ -163,7 +171,8 @@ def deck(header, netlist, rows, stop):
 
 
 def figures(log, rows, vdd):
-    names = [f"{kind}{row}" for row in range(rows) for kind in ("samp_fall", "branch_r", "valid_r", "vn_r", "vn_zero_r")]
+    kinds = ("command_late", "samp_late", "branch_r", "valid_r", "vn_r", "vn_zero_r")
+    names = [f"{kind}{row}" for row in range(rows) for kind in kinds]
     names += [f"{bit}_r{row}" for row in range(rows) for bit in CODE_BITS]
     names += [f"q_{source}" for source in SUPPLIES + REFERENCES]
     found = measure.read_measures(log, names)
@@ -181,7 +190,8 @@ def figures(log, rows, vdd):
     held = [1e3 * (TAPS[4] - resets[row]) for row in range(1, rows)]
     result = {
         # between the rows after the flagged first row, like every other figure
-        "row_period_us": measure.row_period_us([found[f"samp_fall{row}"] for row in range(1, rows)]),
+        "row_period_us": measure.row_period_us([row_start(row) + found[f"command_late{row}"] for row in range(1, rows)]),
+        "samp_wander_ps": measure.spread_ps([found[f"samp_late{row}"] for row in range(1, rows)]),
         "code_err_lsb": measure.code_error_lsb(codes[1:], rst, sig, LSB),
         "code_offset_lsb": measure.code_offset_lsb(codes[1:], rst, sig, LSB),
         "fit_err_lsb": measure.fit_error_lsb(codes[1:], rst, sig, LSB),

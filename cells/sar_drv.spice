@@ -1,6 +1,6 @@
 .subckt sar_drv vr0 vr1 vr2 vr3 vr4 b7 b6 b5 b4 b3 b2 b1 b0 bd samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
 + th3 th2 th1 th0 tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b
-+ sg sg_b rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b avdd avss
++ sg sg_b rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi azs latch dout avdd avss
 
 * conversion enable
 xcv1n conv_b conv avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 16 nor inputs and the dummy pfet gate
@@ -18,19 +18,19 @@ xmh3ap sh3_b th3 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmh3bn sh3 sh3_b avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ nfet gate, smaller than the pfet gate
 xmh3bp sh3 sh3_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ 2.3x the nfet
 xmh3n vr4 sh3 vrh avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ little use at 1.4 V, keeps the pair
-xmh3p vr4 sh3_b vrh avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58            $ carries 1.4 V, 280 ohm at ss_cold
+xmh3p vr4 sh3_b vrh avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=4.55 as=3.3 pd=31.82 ps=21.32           $ carries 1.4 V, 280 ohm at ss_cold
 xmh2an sh2_b th2 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ pfet gate of a large pass gate
 xmh2ap sh2_b th2 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 2.4x the nfet
 xmh2bn sh2 sh2_b avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ nfet gate, smaller than the pfet gate
 xmh2bp sh2 sh2_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ 2.3x the nfet
 xmh2n vr3 sh2 vrh avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ helps from tt up at 1.15 V
-xmh2p vr3 sh2_b vrh avdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58            $ carries 1.15 V, 290 ohm at ss_cold
+xmh2p vr3 sh2_b vrh avdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=6.825 as=4.95 pd=46.82 ps=31.32         $ carries 1.15 V, 290 ohm at ss_cold
 xmh1an sh1_b th1 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ pfet gate of a large pass gate
 xmh1ap sh1_b th1 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 2.4x the nfet
 xmh1bn sh1 sh1_b avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ nfet gate, smaller than the pfet gate
 xmh1bp sh1 sh1_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ 2.3x the nfet
-xmh1n vr2 sh1 vrh avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58            $ 0.9 V tap, 230 ohm with the pfet at ss_cold
-xmh1p vr2 sh1_b vrh avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ as the nfet, lvt for the 0.9 V tap
+xmh1n vr2 sh1 vrh avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=7.6 as=7.6 pd=49.9 ps=49.9                $ 0.9 V tap, 230 ohm with the pfet at ss_cold
+xmh1p vr2 sh1_b vrh avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=7.6 as=7.6 pd=49.9 ps=49.9              $ as the nfet, lvt for the 0.9 V tap
 xmh0an sh0_b th0 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, light gate load
 xmh0ap sh0_b th0 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 2.4x the nfet
 xmh0bn sh0 sh0_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, light gate load
@@ -44,18 +44,18 @@ xml3ap sl3_b tl3 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xml3bn sl3 sl3_b avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ nfet gate, smaller than the pfet gate
 xml3bp sl3 sl3_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ 2.3x the nfet
 xml3n vr3 sl3 vrl avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ helps from tt up at 1.15 V
-xml3p vr3 sl3_b vrl avdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58            $ carries 1.15 V, 290 ohm at ss_cold
+xml3p vr3 sl3_b vrl avdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=6.825 as=4.95 pd=46.82 ps=31.32         $ carries 1.15 V, 290 ohm at ss_cold
 xml2an sl2_b tl2 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ pfet gate of a large pass gate
 xml2ap sl2_b tl2 avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 2.4x the nfet
 xml2bn sl2 sl2_b avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ nfet gate, smaller than the pfet gate
 xml2bp sl2 sl2_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ 2.3x the nfet
-xml2n vr2 sl2 vrl avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58            $ 0.9 V tap, 230 ohm with the pfet at ss_cold
-xml2p vr2 sl2_b vrl avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ as the nfet, lvt for the 0.9 V tap
+xml2n vr2 sl2 vrl avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=7.6 as=6.6 pd=51.8 ps=43.3                $ 0.9 V tap, 230 ohm with the pfet at ss_cold
+xml2p vr2 sl2_b vrl avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=7.6 as=7.6 pd=49.9 ps=49.9              $ as the nfet, lvt for the 0.9 V tap
 xml1an sl1_b tl1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, light gate load
 xml1ap sl1_b tl1 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 2.4x the nfet
 xml1bn sl1 sl1_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, light gate load
 xml1bp sl1 sl1_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 2.4x the nfet
-xml1n vr1 sl1 vrl avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58             $ carries 0.65 V, 220 ohm at ss_cold
+xml1n vr1 sl1 vrl avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=1.32 pd=17.16 ps=8.66              $ carries 0.65 V, 220 ohm at ss_cold
 xml1p vr1 sl1_b vrl avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ little use at 0.65 V, keeps the pair
 xml0an sl0_b tl0 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, light gate load
 xml0ap sl0_b tl0 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 2.4x the nfet
@@ -89,10 +89,10 @@ xl7an l7_b l7_nor avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 xl7ap l7_b l7_nor avdd avdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58          $ 2.3x the nfet
 xl7bn l7 l7_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ nfet gate load, fed back to the nor
 xl7bp l7 l7_b avdd avdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58              $ 2.5x the nfet
-x7hn vrh h7 b7 avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58               $ 230 ohm at 0.9 V, ss_cold, tap to plate 510 ohm at most
-x7hp vrh h7_b b7 avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58             $ as the nfet, lvt for the 0.9 to 1.15 V taps
-x7ln vrl l7 b7 avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58               $ 230 ohm at 0.9 V, ss_cold, tap to plate 510 ohm at most
-x7lp vrl l7_b b7 avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58             $ as the nfet, lvt for the 0.9 to 1.15 V taps
+x7hn vrh h7 b7 avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=6.6 as=7.6 pd=43.3 ps=51.8                   $ 230 ohm at 0.9 V, ss_cold, tap to plate 510 ohm at most
+x7hp vrh h7_b b7 avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=6.6 as=7.85 pd=42.64 ps=53.14              $ as the nfet, lvt for the 0.9 to 1.15 V taps
+x7ln vrl l7 b7 avss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=6.6 as=7.6 pd=43.3 ps=51.8                   $ 230 ohm at 0.9 V, ss_cold, tap to plate 510 ohm at most
+x7lp vrl l7_b b7 avdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=6.6 as=7.85 pd=42.64 ps=53.14              $ as the nfet, lvt for the 0.9 to 1.15 V taps
 
 * bit 6 reference gates
 xi6n dl6_b dl6 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, one nor input
@@ -117,10 +117,10 @@ xl6an l6_b l6_nor avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0
 xl6ap l6_b l6_nor avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ 2.3x the nfet
 xl6bn l6 l6_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ nfet gate load, fed back to the nor
 xl6bp l6 l6_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ 2.5x the nfet
-x6hn vrh h6 b6 avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                 $ scaled with the weight, same RC as b7
-x6hp vrh h6_b b6 avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ as its nfet
-x6ln vrl l6 b6 avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                 $ scaled with the weight, same RC as b7
-x6lp vrl l6_b b6 avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ as its nfet
+x6hn vrh h6 b6 avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=3.3 as=3.8 pd=23.3 ps=27.8                   $ scaled with the weight, same RC as b7
+x6hp vrh h6_b b6 avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=3.3 as=3.925 pd=22.64 ps=28.14             $ as its nfet
+x6ln vrl l6 b6 avss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=3.3 as=3.8 pd=23.3 ps=27.8                   $ scaled with the weight, same RC as b7
+x6lp vrl l6_b b6 avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=3.3 as=3.925 pd=22.64 ps=28.14             $ as its nfet
 
 * bit 5 reference gates
 xi5n dl5_b dl5 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, one nor input
@@ -145,10 +145,10 @@ xl5an l5_b l5_nor avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xl5ap l5_b l5_nor avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2.4x the nfet
 xl5bn l5 l5_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum, small gate load
 xl5bp l5 l5_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ 2.4x the nfet
-x5hn vrh h5 b5 avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ scaled with the weight, same RC as b7
-x5hp vrh h5_b b5 avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ as its nfet
-x5ln vrl l5 b5 avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ scaled with the weight, same RC as b7
-x5lp vrl l5_b b5 avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ as its nfet
+x5hn vrh h5 b5 avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=1.65 as=1.9 pd=13.3 ps=15.8                  $ scaled with the weight, same RC as b7
+x5hp vrh h5_b b5 avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.65 as=1.9625 pd=12.64 ps=15.64           $ as its nfet
+x5ln vrl l5 b5 avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=1.65 as=1.9 pd=13.3 ps=15.8                  $ scaled with the weight, same RC as b7
+x5lp vrl l5_b b5 avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.65 as=1.9625 pd=12.64 ps=15.64           $ as its nfet
 
 * bit 4 reference gates
 xi4n dl4_b dl4 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, one nor input
@@ -173,10 +173,10 @@ xl4an l4_b l4_nor avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xl4ap l4_b l4_nor avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2.4x the nfet
 xl4bn l4 l4_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum, small gate load
 xl4bp l4 l4_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ 2.4x the nfet
-x4hn vrh h4 b4 avss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58                $ scaled with the weight, same RC as b7
-x4hp vrh h4_b b4 avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ as its nfet
-x4ln vrl l4 b4 avss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58                $ scaled with the weight, same RC as b7
-x4lp vrl l4_b b4 avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ as its nfet
+x4hn vrh h4 b4 avss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.95 pd=8.3 ps=9.8                   $ scaled with the weight, same RC as b7
+x4hp vrh h4_b b4 avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=0.825 as=0.9813 pd=7.64 ps=9.39             $ as its nfet
+x4ln vrl l4 b4 avss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=0.825 as=0.95 pd=8.3 ps=9.8                   $ scaled with the weight, same RC as b7
+x4lp vrl l4_b b4 avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=0.825 as=0.9813 pd=7.64 ps=9.39             $ as its nfet
 
 * bit 3 reference gates
 xi3n dl3_b dl3 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, one nor input
@@ -201,10 +201,10 @@ xl3an l3_b l3_nor avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xl3ap l3_b l3_nor avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2.4x the nfet
 xl3bn l3 l3_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum, small gate load
 xl3bp l3 l3_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ 2.4x the nfet
-x3hn vrh h3 b3 avss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58              $ scaled with the weight, same RC as b7
-x3hp vrh h3_b b3 avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58            $ as its nfet
-x3ln vrl l3 b3 avss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58              $ scaled with the weight, same RC as b7
-x3lp vrl l3_b b3 avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58            $ as its nfet
+x3hn vrh h3 b3 avss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.475 as=0.475 pd=4.9 ps=4.9                $ scaled with the weight, same RC as b7
+x3hp vrh h3_b b3 avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.4125 as=0.5687 pd=3.82 ps=5.57          $ as its nfet
+x3ln vrl l3 b3 avss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.475 as=0.475 pd=4.9 ps=4.9                $ scaled with the weight, same RC as b7
+x3lp vrl l3_b b3 avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.4125 as=0.5687 pd=3.82 ps=5.57          $ as its nfet
 
 * bit 2 reference gates
 xi2n dl2_b dl2 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, one nor input
@@ -229,10 +229,10 @@ xl2an l2_b l2_nor avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xl2ap l2_b l2_nor avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2.4x the nfet
 xl2bn l2 l2_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum, small gate load
 xl2bp l2 l2_b avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ 2.4x the nfet
-x2hn vrh h2 b2 avss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18              $ scaled with the weight, same RC as b7
-x2hp vrh h2_b b2 avdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18            $ as its nfet
-x2ln vrl l2 b2 avss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18              $ scaled with the weight, same RC as b7
-x2lp vrl l2_b b2 avdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18            $ as its nfet
+x2hn vrh h2 b2 avss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.2145 as=0.377 pd=1.96 ps=3.76             $ scaled with the weight, same RC as b7
+x2hp vrh h2_b b2 avdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.2145 as=0.377 pd=1.96 ps=3.76           $ as its nfet
+x2ln vrl l2 b2 avss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.2145 as=0.377 pd=1.96 ps=3.76             $ scaled with the weight, same RC as b7
+x2lp vrl l2_b b2 avdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.2145 as=0.377 pd=1.96 ps=3.76           $ as its nfet
 
 * bit 1 reference gates
 xi1n dl1_b dl1 avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ minimum, one nor input

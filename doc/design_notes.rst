@@ -213,6 +213,51 @@ Row at 0.9 us
   first row's sampling edge comes 2 to 4 ps early after reset. The row period is taken over the rows
   after the flagged one.
 
+Column strip leaves
+-------------------
+
+The failures below were met while the bank, the sampling switches and the drivers were drawn as
+leaves of the 20 um strip and their extractions put into the column's benches.
+
+- The bank was first planned as rows of four units, a met3 plate a row, at a 3.1 um row pitch from
+  a 1.2 um capm spacing between plates. Both DRC decks refused it. Magic's capm.11 asks for 1.34 um
+  of met3 between a unit and another plate, and KLayout's capm.2b grows each capm by 0.14 um before
+  it asks for 1.2 um, so units on different plates need 1.48 um. The bank now keeps each bit in a
+  band of rows on one plate at the branch's 2.74 um pitch, with 0.92 um between bands.
+- With the pass-through lines under the array and nothing between, vin coupled 0.27 fF to vp
+  through the gaps between plates, more than twice the 0.1 fF that a 1.8 V edge may put on vp. An
+  avss shield on met2 under every gap brought vin to 0.024 fF and every line under 0.034 fF.
+- The bank's straps at the branch's 1.2 um width gave 2.7 % more top-to-plate capacitance a unit than
+  the branch array, because the dummy pads and the plate edges add to it. They are 1.12 um wide and
+  narrow to 0.3 um across the gaps, which gives 0.5736 fF a unit against the branch's 0.573.
+- In the first arrangement of the sampling switches vin ran beside the long b7 strap and coupled
+  2.90 fF to it. The straps were reordered so that vin runs beside short straps only (1.78 fF).
+- The first drawing of the drivers stopped at the tap multiplexers, 52 of 334 devices, because each
+  device was placed and routed by hand. The script was redrawn with one procedure a bit slice, one a
+  tap unit and one a switch-line chain, each called from a table.
+- With the three leaves extracted the ramp's mean code offset moved from -0.45 to +1.8 LSB at tt
+  (+3.3 at ff_hot), and the model's offset search moved with it. The bank alone gave +1.5 LSB and
+  the drivers +0.75. azi and azs ran under the bank's plates and coupled 2.3 fF each to them, and azi
+  1.3 fF to bd and b7 in the drivers. azi falls at the sampling instant, while the plates still
+  follow vin through the sampling switches, so its edge reached the sampled charge. An avss sheet
+  on met2 over the channel under the array took the search's offsets at tt (drivers as schematic)
+  from 1.61 and 1.22 mV to 0.71 and 0.31 mV. azi also ran beside rcb_b, the serving branch's rc gate
+  when B serves, and its edge reached vn through that gate. With azi moved between azs and latch
+  the search gave 1.10 mV for both branches with every leaf extracted.
+- Most of what remains follows the plates' 237 fF to the supplies in the bank's extraction. A
+  search on the extracted bank with those capacitors removed gave -0.03 mV, as the earlier
+  estimated bank did, and removing the couplings to vin changed nothing. The charge frozen on vp
+  when azi opens does not depend on the plates' capacitance to a fixed supply, so the cause is a
+  settling or timing effect that was not found. The model's characterisation runs the same
+  extractions and carries it.
+- With the drivers extracted the ramp printed row_period_us 0.90001 at tt and missed the stretch
+  row. The edges had not moved. ngspice prints a measure to six digits, 10 ps at microseconds, and
+  the sampling edges now fell 505 ps into their cycle, where the printed times round both ways.
+  Read to the picosecond against each row's start, the buffered samp line at the column still
+  wandered by 2 to 6 ps from row to row with its load and the solver's steps. The row period is now
+  read on sar_ctrl's sampling command out of its bridge, ahead of the kit buffer, and the buffered
+  line's wander is printed apart as samp_wander_ps.
+
 Model offset against the transistors
 ------------------------------------
 

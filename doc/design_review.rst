@@ -16,7 +16,12 @@ logic bench, the flow and the idle branch's new rz timing, with the specificatio
 logic runs and short decks. R36 to R41 come from a reading of the plan's 0.9 us row and column strip
 at commit 715bdd0, with further stimuli on the extracted core at the three corners and at ff, 1.7 V,
 85 C. R42 to R45 come from a reading of the plan and of the change that built the 0.9 us row, with
-short logic runs, block decks at ss_cold and ss 1.7 V 85 C, and two ramps at tt. Each finding is listed with the case that fails, its severity, the fix and
+short logic runs, block decks at ss_cold and ss 1.7 V 85 C, and two ramps at tt. R46 comes from a
+reading of the landed column at commit 415ccb8, with CI and the first command run in fresh clones.
+R47 to R53 come from a reading of the plan as changed by the drawn bank, sampling switches and
+drivers, with the specification, the leaves' scripts, netlists, benches and configurations, DRC,
+LVS and extraction of the leaves, the leaves' benches at the three corners, the noise and model
+benches, and mutated copies of the sampling switches, but no ramp. Each finding is listed with the case that fails, its severity, the fix and
 the test or run that covers it. A finding whose part is not built yet names the part, and the part
 stands in ``signoff/pending``.
 
@@ -332,8 +337,13 @@ stands in ``signoff/pending``.
      - Abutment cannot bring the loads of nets that cross a leaf into the leaf's extraction.
      - serious
      - Every crossing net becomes a port of the leaf it crosses, and the ramp runs the flat column.
-     - Not built. The leaf cells and the column strip are later work, and no leaf other than
-       sar_core is drawn.
+     - Partly built. The bank, the sampling switches and the drivers are drawn as leaves of the
+       strip, and every line that crosses one is a port of it (vin, the 16 branch gate lines, azi,
+       azs, latch, dout and the rails), so their LVS matches and the bank's ``bank_coupling`` row
+       reads the largest coupling to vp from the extraction (0.034 fF). The models configuration
+       simulates the three leaves' extractions. The flat extraction of the whole column and its
+       listing in the models configuration wait for the core in the strip, which stands in
+       ``signoff/pending``.
    * - R38
      - Branches side by side with vp along the axis past them give vp 15 to 30 fF that vn lacks.
      - serious
@@ -344,7 +354,11 @@ stands in ``signoff/pending``.
        vn.
      - serious
      - Logic at the bottom of the strip, the branch inverter chains in sar_core, shielded lines.
-     - Not built, as R37.
+     - Partly built. Past the bank the per-column lines run on met1 under the driven bottom plates,
+       with avss shields on met2 under the gaps between plates, and none couples more than 0.034 fF
+       to vp (``bank_coupling``). The branch inverter chains are still drawn in sar_drv, so the
+       channel carries the 16 gate lines, and the run past the comparator is not drawn. Both wait
+       for the core in the strip (``signoff/pending``).
    * - R40
      - Serial configurations with a whole-column extraction and a second transient reach about 50
        minutes of CI.
@@ -395,3 +409,75 @@ stands in ``signoff/pending``.
      - minor
      - Updated with the CI run at b6ebb63.
      - Reading.
+   * - R46
+     - In a clone whose path holds a capital letter, ngspice's ``set`` lowered the path to the
+       patched Verilator shim, vlnggen compiled the stock shim without a word, ``make rtl`` exited
+       0, and every control bit above 31 came back wrong in the ramp.
+     - serious
+     - The patched copy is named ``./shim`` relative to build/, where vlnggen runs, and defines the
+       symbol ``sar_ctrl_shim_wide``. ``make rtl`` fails and removes the library when the symbol is
+       missing.
+     - ``tests/test_cosim.py`` builds the library under a folder named Projects/DauBranch and reads
+       which shim the compiler took, and gives ``make rtl`` a library without the symbol. Both tests
+       failed on the earlier Makefile. CI ran in a clone whose path holds capitals.
+   * - R47
+     - The sampling bench took the largest settling time over the plates that crossed its band. A
+       plate that never crossed printed -1, which the largest swallowed, so with every sampling gate
+       swapped (sg for sg_b) the row read 0 ns and met its limit.
+     - serious
+     - A plate that never crosses the band, or ends the run outside it, reads the whole run (190 ns,
+       over the 180 ns limit). The bench also prints the largest error of all nine plates at azi's
+       opening, held by the new row ``sample_error`` (0.25 LSB).
+     - ``tests/test_leaf_benches.py`` runs the deck on stand-ins with one open plate and with 100
+       kohm switches, and both read 190 ns.
+   * - R48
+     - The sampling bench stepped the PGA to 0.40 V only, where the nfets carry the plates. At
+       ss_cold a plate took 106 ns there but 140 ns at 0.9 V, and with the pfets gated by sg the row
+       still passed at 0.40 V (101 ns) while the plates ended 5.8 LSB off at 0.9 V.
+     - major
+     - ``sample_settle`` and ``sample_error`` run at vsig of 0.4, 0.9, 1.0 and 1.2 V at every corner,
+       and the bench places sar_drv, whose open reference gates load every plate.
+     - The leaves' configuration at the three corners. No fault with the pfets gated by sg is
+       planted, because the circuit faults already planted cover the noise and model rows and the
+       bank's layout.
+   * - R49
+     - The drivers' bench took its settling band from its own measured step, so a plate moved the
+       wrong way or to the wrong tap settled just as fast and passed.
+     - minor
+     - The new row ``drv_step`` holds the top plate's step between -135 and -110 mV (about -123 mV
+       expected).
+     - ``tests/test_leaf_benches.py`` runs stand-ins whose plate moves to vr4 or vr1 and reads the
+       step's sign and size.
+   * - R50
+     - ``bank_weights`` gave a quarter of the model's 0.3 LSB DNL budget as its reason but allowed 0.25
+       LSB, which would pass a b7 off by a quarter unit and a 0.5 LSB step at code 127 of every coarse
+       segment.
+     - minor
+     - The limit is 0.075 LSB, as its reason says.
+     - ``bank_weights`` at the three corners (0.011 LSB at most). The bank-unit fault reads 0.47 LSB.
+   * - R51
+     - With the three leaves extracted a model sample takes about 77 s on one thread against the
+       plan's 60 s, and the ramp's transient about 270 to 300 s against 117 to 126 s. The drivers'
+       extraction alone holds about 2,960 capacitors.
+     - minor
+     - None in the circuit. The CI time is measured again, against its 30 minutes.
+     - ``.ci/run``, timed in the run named in the README.
+   * - R52
+     - With the leaves extracted the ramp's mean code offset read +1.8 LSB at tt and +3.3 LSB at
+       ff_hot, past the +-2 LSB aim of R16, and model_agree read 1 LSB at tt and ff_hot, at its limit.
+     - major (margin)
+     - azi and azs coupled 2.3 fF each to the bank's plates and azi ran beside rcb_b, so azi's edge
+       at the sampling instant reached the sampled charge through the plates and vn through the rc
+       gate. An avss sheet on met2 now covers the channel under the bank, and azi runs between azs
+       and latch. Most of the rest follows the plates' capacitance to the supplies, whose mechanism
+       was not found (design notes, Column strip leaves).
+     - The ramp at the three corners: mean offset +0.55, -1.45 and +1.93 LSB, model_agree 0, 0 and
+       1 LSB at tt, ss_cold and ff_hot (runs by hand before the CI run named in the README).
+   * - R53
+     - latch and dout run side by side in the channel for the whole strip and couple about 33 fF
+       (18.5 fF in the bank, 14.8 fF in the drivers), and the latch moves on the clock edge near which
+       sar_ctrl reads dout.
+     - minor
+     - None yet. The ramp simulates these couplings in the extractions, and its codes are right at the
+       three corners. The channel's order is to be looked at again with the core in the strip.
+     - The ramp at the three corners.

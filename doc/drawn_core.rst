@@ -85,9 +85,9 @@ of the coupling capacitors on each net.
      - 182.7 fF
      - 146.7 fF to its top plate, 31.8 fF to avss
 
-Branches A and B agree to 0.01 fF on every one of these nets. The bank is not drawn yet, so
-``cells/gen_cdac.py`` gives it the branch array's extracted loads shared out by unit, 146.7 fF from
-top to bottom plates, 33.9 fF from the bottom plates to the supplies and 8.4 fF from the top plate.
+Branches A and B agree to 0.01 fF on every one of these nets. The bank is now drawn as a leaf of the
+column strip in the branch's unit and pitch (see the column strip page), and its extraction gives
+0.574 fF a unit from the top straps to the bottom plates against the branch's 0.573 fF.
 
 The generators' capacitors carry a plate-to-plate term in the extraction on top of the device (9.5
 fF for a 10 x 10 um storage capacitor), so the comparator's storage capacitors read about 5 % above

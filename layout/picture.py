@@ -1,4 +1,8 @@
-"""PNG of the drawn core for the documents, run by make layout-picture with KLayout's Python."""
+"""PNG of drawn cells for the documents, run by make layout-picture with KLayout's Python.
+
+One GDS is drawn as it is. Several are stacked as the column strip holds them, the first on top,
+and the strip is turned on its side so that it fits a page, its top to the left.
+"""
 
 import sys
 from pathlib import Path
@@ -19,15 +23,47 @@ LAYERS = {
 }
 
 
+def stack(sources, target):
+    """Writes one GDS with the cells placed edge to edge from the top down, and returns its path."""
+    layout = db.Layout()
+    strip = layout.create_cell("strip")
+    y = 0
+    for source in sources:
+        part = db.Layout()
+        part.read(str(source))
+        top = part.top_cell()
+        y -= top.bbox().height()
+        cell = layout.create_cell(top.name)
+        cell.copy_tree(top)
+        origin = db.Trans(0, y - cell.bbox().bottom)
+        strip.insert(db.CellInstArray(cell.cell_index(), origin))
+    turned = layout.create_cell("strip_turned")
+    turned.insert(db.CellInstArray(strip.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    path = target.with_suffix(".gds")
+    layout.write(str(path), db.SaveLayoutOptions())
+    return path, "strip_turned"
+
+
 def main():
-    source = Path(sys.argv[1])
-    target = Path(sys.argv[2])
+    target = Path(sys.argv[1])
+    sources = [Path(name) for name in sys.argv[2:]]
+    if not sources:
+        sys.exit("usage: picture.py OUT.png CELL.gds [CELL.gds ...]")
+    size = (560, 700)
+    top_name = None
+    source = sources[0]
+    if len(sources) > 1:
+        source, top_name = stack(sources, Path("build") / target.name)
+        size = (1400, 100)
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(str(source), True)
     layout = view.cellview(index).layout()
+    if top_name:
+        view.select_cell(layout.cell(top_name).cell_index(), index)
     for (layer, datatype), color in LAYERS.items():
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@{index + 1}"
@@ -38,9 +74,9 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(target), 560, 700)
-    print(f"{target}: {layout.top_cell().name}, {layout.top_cell().bbox().width() * layout.dbu:.1f} x "
-          f"{layout.top_cell().bbox().height() * layout.dbu:.1f} um")
+    view.save_image(str(target), *size)
+    cell = layout.cell(top_name) if top_name else layout.top_cell()
+    print(f"{target}: {cell.name}, {cell.bbox().width() * layout.dbu:.1f} x {cell.bbox().height() * layout.dbu:.1f} um")
 
 
 if __name__ == "__main__":

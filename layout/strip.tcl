@@ -21,11 +21,13 @@ set strip_plate_tracks {
 
 # The branch gate pairs and the comparator lines pass the bank in one channel on metal1,
 # 0.23 um wide at a 0.46 um pitch, under the bank's driven bottom plates.
+# azi's edge is the sampling instant, so it runs between azs and latch, which are still then. Beside
+# rcb_b it kicked the serving branch's rc gate and through it vn.
 set strip_channel_width 0.23
 set strip_channel_tracks {}
 set strip_channel_nets {
     rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b
-    azi azs latch dout
+    azs azi latch dout
 }
 for {set index 0} {$index < [llength $strip_channel_nets]} {incr index} {
     lappend strip_channel_tracks [lindex $strip_channel_nets $index] [expr {9.6 + 0.46 * $index}]

@@ -9,9 +9,14 @@ KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
     "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1",
 }
+# lines that cross a leaf of the column strip are ports of that leaf
+CHANNEL = "rsa rsa_b rha rha_b rza rza_b rca rca_b rsb rsb_b rhb rhb_b rzb rzb_b rcb rcb_b azi azs latch dout"
 PORTS = {
-    "sar_sample": "vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b avdd avss",
-    "sar_cdac": "top b7 b6 b5 b4 b3 b2 b1 b0 bd avss",
+    "sar_sample": f"vin b7 b6 b5 b4 b3 b2 b1 b0 bd sg sg_b {CHANNEL} avdd avss",
+    "sar_cdac": f"top b7 b6 b5 b4 b3 b2 b1 b0 bd vin {CHANNEL} avdd avss",
+    "sar_drv": ("vr0 vr1 vr2 vr3 vr4 b7 b6 b5 b4 b3 b2 b1 b0 bd samp conv dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 "
+                "th3 th2 th1 th0 tl3 tl2 tl1 tl0 rs_a rh_a rz_a rc_a rs_b rh_b rz_b rc_b sg sg_b "
+                f"{CHANNEL} avdd avss"),
     "sar_rstbr": "vn vin vr4 vcm rs rs_b rh rh_b rz rz_b rc rc_b avdd avss",
     "sar_comp": "vp vn vcm azi azs latch dout ibias avdd avss",
 }

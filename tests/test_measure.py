@@ -80,6 +80,20 @@ def test_row_period_refuses_disorder_and_single_edge():
         measure.row_period_us([])
 
 
+def test_spread_in_either_order():
+    assert measure.spread_ps([200.577e-9, 200.571e-9, 200.575e-9]) == pytest.approx(6.0, abs=1e-3)
+    assert measure.spread_ps([200.571e-9, 200.577e-9]) == pytest.approx(6.0, abs=1e-3)
+
+
+def test_spread_refuses_single_or_garbled_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_ps([200e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_ps([200e-9, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_ps([])
+
+
 def test_average_current_known_answer():
     # 65 uA for 8.8 us is 572 pC, split between two sources
     assert measure.average_current_ua([532e-12, 40e-12], 1e-6, 9.8e-6) == pytest.approx(65.0)

@@ -15,13 +15,14 @@ CHARGES = {"avdd": -5.72e-10, "bias": 0.0, "tap0": 1e-12, "tap1": 0.0, "tap2": 0
            "tap4": -2e-12, "vcm": -1e-12}
 
 
-def fake_log(codes, valid=None, branch=None, period=ramp.ROW, drop=None, charges=CHARGES):
+def fake_log(codes, valid=None, branch=None, period=ramp.ROW, drop=None, charges=CHARGES, late=0.0, wander=0.0):
     rows = len(ramp.RESET_LEVELS)
     valid = valid or [0] + [1] * (rows - 1)
     branch = branch or [row % 2 for row in range(rows)]
     lines = []
     for row in range(rows):
-        lines.append(f"samp_fall{row} = {ramp.row_start(row) + 10 * ramp.CLOCK + row * (period - ramp.ROW):.6e} targ=")
+        lines.append(f"command_late{row} = {10 * ramp.CLOCK + row * (period - ramp.ROW) + late:.5e}")
+        lines.append(f"samp_late{row} = {10 * ramp.CLOCK + 0.5e-9 + wander * (row % 2):.5e}")
         lines.append(f"branch_r{row} = {branch[row] * VDD:.4e} at= 1e-6")
         lines.append(f"valid_r{row} = {valid[row] * VDD:.4e} at= 1e-6")
         lines.append(f"vn_r{row} = {1.0 + 0.9 * (1.40 - ramp.RESET_LEVELS[row]):.6e} at= 1e-6")
@@ -95,9 +96,26 @@ def test_figures_energy_follows_each_source_and_its_sign():
 
 def test_figures_first_row_interval_is_not_the_period():
     codes = ideal_codes()
-    log = fake_log(codes).replace(f"samp_fall0 = {ramp.row_start(0) + 10 * ramp.CLOCK:.6e}",
-                                  f"samp_fall0 = {ramp.row_start(0) + 9 * ramp.CLOCK:.6e}")
+    log = fake_log(codes).replace(f"command_late0 = {10 * ramp.CLOCK:.5e}", f"command_late0 = {9 * ramp.CLOCK:.5e}")
     assert ramp.figures(log, len(codes), VDD)[1]["row_period_us"] == pytest.approx(0.9)
+
+
+def test_period_holds_below_the_printed_digits():
+    # edges 505 ps into their cycle print as x.x0050e-06 or x.x0051e-06, 10 ps apart
+    codes = ideal_codes()
+    result = ramp.figures(fake_log(codes, late=0.505e-9), len(codes), VDD)[1]
+    assert result["row_period_us"] == pytest.approx(0.9, abs=1e-7)
+    result = ramp.figures(fake_log(codes, period=0.9002e-6), len(codes), VDD)[1]
+    assert result["row_period_us"] == pytest.approx(0.9002, abs=1e-7)
+
+
+def test_wander_of_the_buffered_edge():
+    codes = ideal_codes()
+    result = ramp.figures(fake_log(codes, wander=6e-12), len(codes), VDD)[1]
+    assert result["samp_wander_ps"] == pytest.approx(6.0, abs=0.01)
+    assert result["row_period_us"] == pytest.approx(0.9, abs=1e-7)
+    with pytest.raises(measure.MeasureError):
+        ramp.figures(fake_log(codes, drop="samp_late4"), len(codes), VDD)
 
 
 def test_figures_missing_measure_fails():
@@ -114,7 +132,9 @@ def test_figures_missing_measure_fails():
 
 def test_deck_has_every_row():
     text = ramp.deck("header.spice", "cells.spice", len(ramp.RESET_LEVELS), 10e-6)
-    assert text.count("samp_fall") == len(ramp.RESET_LEVELS)
+    assert text.count(".meas tran samp_fall") == len(ramp.RESET_LEVELS)
+    assert text.count(".meas tran samp_late") == len(ramp.RESET_LEVELS)
+    assert text.count(f".meas tran command_fall{0} when v({ramp.COMMAND})") == 1
     assert "sar_column" in text and "sar_ctrl_lines" in text
     for source in ramp.SUPPLIES + ramp.REFERENCES:
         assert f"integ i(v{source})" in text and f"i(v{source})" in text.split(".save")[1]
