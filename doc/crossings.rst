@@ -10,6 +10,10 @@ The crossings are configured in ``benches/crossings.toml``, which includes
 ``signoff/daubranch_sar.toml`` and adds the five corners and the three block benches. It lies
 outside ``signoff/``, so CI never runs it.
 
+Every figure on this page was taken before the bank, the sampling switches and the drivers were
+drawn, with the core alone extracted. The crossings were not run again with the leaves extracted,
+and the leaves' own benches (bank, sample, drv) have run at tt, ss_cold and ff_hot only.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 10 10 14 14 34

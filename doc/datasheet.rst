@@ -22,11 +22,15 @@ and one bank.
    * - Input
      - reset level 1.38 to 1.42 V, signal 0.40 to 1.42 V, code (Vrst - Vsig) / LSB clipped to 0 and 1023
    * - Analog supply current
-     - 55.8 uA at tt, 1.8 V, 27 C (extracted core)
+     - 58.2 uA at tt, 1.8 V, 27 C (extracted core and leaves)
    * - Energy
-     - 90.6 pJ a row at tt, 105 fJ per conversion step at an ENOB of 9.75
+     - 94.4 pJ a row at tt, 110 fJ per conversion step at an ENOB of 9.75
    * - Bank
-     - 255 units and one dummy of 8.4 fF cap_mim_m3_1, about 2.2 pF
+     - 255 units and one dummy of 8.4 fF cap_mim_m3_1, about 2.2 pF, drawn with 152 dummy units
+       around and beside them, 1473 um2 of MIM
+   * - Column strip
+     - 20 um wide. The bank, the sampling switches and the drivers are drawn in it, 371.1 um tall
+       together (7422 um2). The core and sar_ctrl are not yet placed in it.
    * - Reset branches
      - two, each 256 units, mirrored about the comparator's vn input in the drawn core
    * - Comparator
@@ -58,7 +62,7 @@ While branch X serves, its bottom plate sits on vr4, and the comparator sees
              + (k - k_r)(v_{r4} - V_{rst}) + V_{os}(X)
 
 with k and kr the bank's and the branch's share of their top-plate capacitance. k and kr are matched
-within 0.25 % on the extracted core, so the second term stays under 0.1 LSB over the reset range.
+within 0.20 % on the extracted core and bank, so the second term stays under 0.1 LSB over the reset range.
 sar_ctrl keeps a trial bit when dout is high (vp above vn).
 
 Pins
@@ -242,12 +246,13 @@ sigma. A run with the noise on would take the noise row's estimate.
 Results
 -------
 
-Each line of the table is one view. The extracted line is the column with the drawn core's
-capacitance extraction and the other blocks as schematics, and the model line is the real-number
-model with parameters from that extraction. Every figure is from ``.ci/run`` in a fresh clone at
-commit b6ebb63 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in
-the comparing and auto-zero states plus kT/C, not transient noise runs. The idd row is held at tt
-only, and the ss_cold and ff_hot figures are printed by the same ramp.
+Each line of the table is one view. The extracted line is the column with the capacitance
+extractions of the drawn core, bank, sampling switches and drivers, and sar_ctrl's cosimulation. The
+leaf line is one drawn leaf alone, extracted, on its own bench. The model line is the real-number
+model with parameters from the same extractions. Every figure is from ``.ci/run`` in a fresh clone at
+commit 7cf6e88 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in the
+comparing and auto-zero states plus kT/C, not transient noise runs. The idd row is held at tt only,
+and the ss_cold and ff_hot figures are printed by the same ramp. The leaf rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -262,21 +267,21 @@ only, and the ss_cold and ff_hot figures are printed by the same ramp.
    * - Code error on the 8-level ramp
      - 16 LSB
      - extracted
-     - 0.7 LSB
+     - 0.8 LSB
      - 1.7 LSB
-     - 0.6 LSB
+     - 2.6 LSB
    * - Mean code offset on the ramp
      - none
      - extracted
-     - -0.45 LSB
+     - +0.55 LSB
      - -1.45 LSB
-     - +0.18 LSB
+     - +1.93 LSB
    * - Fit error on 8 levels, alternating branches
      - 1.5 LSB
      - extracted
      - 0.25 LSB
      - 0.25 LSB
-     - 0.52 LSB
+     - 0.63 LSB
    * - Row period
      - 1.2 us (stretch 0.9 us)
      - extracted
@@ -286,18 +291,18 @@ only, and the ss_cold and ff_hot figures are printed by the same ramp.
    * - Analog supply current
      - 120 uA at tt
      - extracted
-     - 55.8 uA
-     - 54.4 uA
-     - 59.9 uA
+     - 58.2 uA
+     - 56.6 uA
+     - 62.6 uA
    * - Energy of a row (supply, bias and references)
      - none
      - extracted
-     - 90.6 pJ
-     - 83.3 pJ
-     - 102.7 pJ
+     - 94.4 pJ
+     - 86.8 pJ
+     - 107.4 pJ
    * - Branch A minus B, mean +- 3 sigma of 30 samples
      - +-2 mV
-     - extracted
+     - extracted core
      - -0.067 to 0.095 mV
      - 0.020 to 0.135 mV
      - -0.117 to 0.150 mV
@@ -306,24 +311,30 @@ only, and the ss_cold and ff_hot figures are printed by the same ramp.
      - extracted
      - 183 uV
      - 176 uV
-     - 192 uV
+     - 193 uV
+   * - Branch gain over bank gain, kr/k - 1
+     - +-0.5 %
+     - extracted
+     - 0.19 %
+     - 0.20 %
+     - 0.19 %
    * - Largest model code minus transistor code on the ramp
      - 1 LSB
      - model against extracted
      - 0 LSB
      - 0 LSB
-     - 0 LSB
+     - 1 LSB
    * - Largest DNL over 10 mismatch samples
      - 0.8 LSB
      - model
      -
-     - 0.082 LSB
+     - 0.113 LSB
      -
    * - Largest INL over 10 mismatch samples, end-point line
      - 1.5 LSB
      - model
      -
-     - 0.062 LSB
+     - 0.074 LSB
      -
    * - Missing codes over 10 mismatch samples
      - 0
@@ -331,18 +342,49 @@ only, and the ss_cold and ff_hot figures are printed by the same ramp.
      -
      - 0
      -
+   * - Largest plate weight error of the bank
+     - 0.075 LSB
+     - leaf
+     - 0.0086 LSB
+     - 0.0071 LSB
+     - 0.0105 LSB
+   * - Largest coupling of a passing line to vp
+     - 0.1 fF
+     - leaf
+     - 0.034 fF
+     - 0.034 fF
+     - 0.034 fF
+   * - Sampling settling to 1/4 LSB, worst of four signal levels
+     - 180 ns
+     - leaf
+     - 84.1 ns
+     - 148.2 ns
+     - 65.6 ns
+   * - Largest plate error when azi opens
+     - 0.25 LSB
+     - leaf
+     - 0.0002 LSB
+     - 0.040 LSB
+     - 0.0002 LSB
+   * - Top plate settling after the MSB plate moves
+     - 15 ns
+     - leaf
+     - 6.9 ns
+     - 6.9 ns
+     - 5.2 ns
 
 In that run the ramp converted the ideal codes 40.3, 253.6, 258.4, 509.7, 514.2, 765.5, 770.3 and
-990.6 to 40, 253, 258, 509, 514, 765, 770 and 990 at tt, and the model gave the same codes at all
-three corners. The model bench's offsets at ss_cold lay between -5.54 and +3.76 mV over the 10
-samples. At the crossing ss, 1.7 V, 85 C (``make crossings-ramp``, outside CI) the model read one code
-off the transistors on two rows.
+990.6 to 41, 254, 259, 510, 515, 766, 771 and 991 at tt. The model gave the same codes at tt and
+ss_cold, and one code more than the transistors on three rows at ff_hot. The model bench's offsets
+at ss_cold lay between -3.35 and +0.66 mV over the 10 samples. At the crossing ss, 1.7 V, 85 C
+(``make crossings-ramp``, outside CI, with the core alone extracted) the model read one code off the
+transistors on two rows.
 
 The energy of a row is the charge drawn from avdd, the bias feed, the five ladder taps and vcm over
-the eight rows after the flagged one, times their voltages, per row. At tt it is 90.6 pJ, of which
-0.12 pJ comes from the ladder. The noise estimate at tt (183 uV at 85 C) and the quantization step
+the eight rows after the flagged one, times their voltages, per row. At tt it is 94.4 pJ, of which
+0.18 pJ comes from the ladder. The noise estimate at tt (183 uV at 85 C) and the quantization step
 give an SNR of 60.4 dB for a full-scale sine of the 1.0 V span and an ENOB of 9.75, so the energy per
-conversion step is 105 fJ (``make plots`` from the run above). The logic supply is not included.
+conversion step is 110 fJ (``make plots`` from the run above). The logic supply is not included.
 
 sar_ctrl passed its self-checking bench with no failure in 2549 checks and left no unknown output
 bit after reset in Icarus. The stock OpenROAD flow synthesised it to 369 cells on sky130_fd_sc_hd,
@@ -355,28 +397,40 @@ registers half a cycle after the falling-edge latch.
 
 .. image:: model_linearity.png
 
-The model's DNL dips at the fine MSB transition of each tap pair (codes 128, 384, 640 and 896),
-where bit 7 meets bits 6 to 0, and bit 7 is 128.5 units in this sample. The INL repeats over each
+The model's DNL peaks at the fine MSB transition of each tap pair (codes 128, 384, 640 and 896),
+where bit 7 meets bits 6 to 0. In this sample bit 7 weighs 128.86 units of bit 0, against 127.74 for
+bits 6 to 0 together, so the step there is 0.11 LSB wide. Bit 6 weighs 64.35 units against 64.39 for
+bits 5 to 0 and the dummy, so the DNL dips where bit 6 meets bits 5 to 0. The INL repeats over each
 256-code segment, because the fine bank's span and the tap spacing differ by about 0.1 LSB.
 
 .. image:: noise_terms.png
 
 .. image:: sar_core_layout.png
 
+.. image:: strip_layout.png
+
+The drawn core, and below it the bank, the sampling switches and the drivers stacked in the 20 um
+column strip, turned on its side with the top of the strip at the left (``make layout-picture``).
+``column_strip.rst`` gives the strip's tracks, each leaf's height and the drivers' input positions.
+
 Limits of the design
 --------------------
 
 - The row period is 0.9 us. Each decision's cycles are parameters of sar_ctrl, but only the
   45-cycle schedule is signed off.
-- The codes are before trim. The mean code offset lies between -1.45 and +0.18 LSB over the three
-  corners on the extracted core, and the comparator's residual offset spreads over about -5.5 to
-  +3.8 mV with mismatch in the model bench at ss_cold.
+- The codes are before trim. The mean code offset lies between -1.45 and +1.93 LSB over the three
+  corners with the core and leaves extracted, and the comparator's residual offset spreads over about
+  -3.4 to +0.7 mV with mismatch in the model bench at ss_cold.
 - A frame that starts after a pause of more than 8 spare cycles begins with a priming row whose code
   is flagged invalid.
 - The model takes each branch's offset from one static search at mid-scale. The charge at the
   comparator inputs at the last decision of a conversion spreads by about 0.2 mV from row to row,
-  which the model does not carry.
+  which the model does not carry. With the leaves extracted model_agree reads 1 LSB, its limit, at
+  ff_hot.
 - The crossing corners (ss at 1.7 V and 85 C, ff at 1.7 V and 85 C, ff at 1.9 V and -20 C, and
   passives high and low at tt) were run once on the block benches and the ramp on the 45-cycle row.
-  They are recorded in ``crossings.rst``.
-- The bank and the drivers are schematics with estimated wire loads. Only sar_core is drawn.
+  They are recorded in ``crossings.rst``. They were run with the core alone extracted and were not
+  run again with the leaves extracted. The leaves' own benches ran at tt, ss_cold and ff_hot only.
+- sar_core is drawn on its own floorplan, not yet in the 20 um strip, and the column is not
+  assembled. The ramp joins the four drawn cells' extractions at their ports, with an estimated
+  5 fF on vp between the bank and the core, not through a flat extraction of the column.

@@ -257,6 +257,12 @@ leaves of the 20 um strip and their extractions put into the column's benches.
   wandered by 2 to 6 ps from row to row with its load and the solver's steps. The row period is now
   read on sar_ctrl's sampling command out of its bridge, ahead of the kit buffer, and the buffered
   line's wander is printed apart as samp_wander_ps.
+- Drawn from the CI run at 7cf6e88, the datasheet's plots gave 165 uV of noise at tt and an ENOB of
+  9.79, where the noise row read 183 uV. Since the gain row joined the noise bench, signoff runs the
+  deck at each corner's own temperature as well, and spec/noise/tt holds a 27 C run beside
+  spec/noise/tt_temp_85. The plots script took the first folder whose name began with the corner.
+  It now names the run folder exactly, the 85 C one for the noise, and its test puts both folders
+  side by side.
 
 Model offset against the transistors
 ------------------------------------

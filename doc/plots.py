@@ -28,12 +28,20 @@ class PlotError(RuntimeError):
     pass
 
 
-def run_log(results, bench, corner, name):
-    """The one log a bench left at a corner, e.g. spec/ramp/tt/command.log."""
-    found = sorted((results / "spec" / bench).glob(f"{corner}*/{name}"))
-    if not found:
-        raise PlotError(f"no {name} of {bench} at {corner} under {results}")
-    return found[0]
+def run_log(results, bench, folder, name):
+    """The log a bench left in one run folder, e.g. spec/ramp/tt/command.log.
+
+    The folder is named exactly: the noise bench also runs at each corner's own temperature for the
+    gain row, so spec/noise/tt holds a 27 C run and spec/noise/tt_temp_85 the noise row's."""
+    path = results / "spec" / bench / folder / name
+    if not path.is_file():
+        raise PlotError(f"no {name} of {bench} in {folder} under {results}")
+    return path
+
+
+def noise_folder(corner):
+    """The run folder of the noise row, which the specification states at 85 C."""
+    return f"{corner}_temp_85"
 
 
 def figure_value(text, name):
@@ -74,7 +82,7 @@ def plot_ramp(results, out):
     axis.axhline(0, color="0.6", linewidth=0.8)
     axis.set_xlabel("(Vrst - Vsig) / LSB")
     axis.set_ylabel("code - (Vrst - Vsig) / LSB")
-    axis.set_title("8-level ramp, extracted core and model", fontsize=10)
+    axis.set_title("8-level ramp, extracted core and leaves, and model", fontsize=10)
     axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     fig.tight_layout()
     fig.savefig(out)
@@ -105,14 +113,14 @@ def plot_noise(results, out):
     fig, axis = plt.subplots(**FIGURE)
     width = 0.27
     for index, corner in enumerate(CORNERS):
-        text = run_log(results, "noise", corner, "run.log").read_text()
+        text = run_log(results, "noise", noise_folder(corner), "run.log").read_text()
         values = [figure_value(text, term) for term in NOISE_TERMS]
         total = figure_value(text, "noise_uv")
         axis.bar([term + (index - 1) * width for term in range(len(values))], values, width,
                  label=f"{corner}, total {total:.0f} uV")
     axis.set_xticks(range(len(NOISE_TERMS)), NOISE_LABELS, fontsize=7)
     axis.set_ylabel("uV rms at the input")
-    axis.set_title("noise terms at 85 C, extracted core, estimate", fontsize=10)
+    axis.set_title("noise terms at 85 C, extracted core and leaves, estimate", fontsize=10)
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
@@ -135,7 +143,7 @@ def figure_of_merit(energy_pj, noise_uv):
 def energy_lines(results):
     """The row energy of the ramp and the noise estimate at tt, with the figure of merit."""
     energy = figure_value(run_log(results, "ramp", "tt", "command.log").read_text(), "e_row_pj")
-    noise = figure_value(run_log(results, "noise", "tt", "run.log").read_text(), "noise_uv")
+    noise = figure_value(run_log(results, "noise", noise_folder("tt"), "run.log").read_text(), "noise_uv")
     enob, fom = figure_of_merit(energy, noise)
     return [f"e_row_pj = {energy:.4g}", f"noise_uv = {noise:.4g}", f"enob = {enob:.3f}", f"fom_fj = {fom:.4g}"]
 

@@ -46,13 +46,21 @@ def test_figure_value_refuses_a_garbled_number():
         plots.figure_value("noise_uv = 1.8.3\n", "noise_uv")
 
 
-def test_run_log_finds_the_corner_folder_and_fails_without_it(tmp_path):
-    folder = tmp_path / "spec" / "noise" / "tt_temp_85"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("noise_uv = 183\n")
-    assert plots.run_log(tmp_path, "noise", "tt", "run.log") == folder / "run.log"
+def test_run_log_takes_the_named_folder_and_fails_without_it(tmp_path):
+    # the 27 C run of the gain row sits beside the noise row's 85 C run; the 85 C one is read
+    for folder, value in [("tt", 165), ("tt_temp_85", 183)]:
+        (tmp_path / "spec" / "noise" / folder).mkdir(parents=True)
+        (tmp_path / "spec" / "noise" / folder / "run.log").write_text(f"noise_uv = {value}\n")
+    found = plots.run_log(tmp_path, "noise", plots.noise_folder("tt"), "run.log")
+    assert plots.figure_value(found.read_text(), "noise_uv") == pytest.approx(183.0)
     with pytest.raises(plots.PlotError):
-        plots.run_log(tmp_path, "noise", "ff_hot", "run.log")
+        plots.run_log(tmp_path, "noise", plots.noise_folder("ff_hot"), "run.log")
+    # sample 1 is not taken for sample 10's folder, nor the other way round
+    for sample in (1, 10):
+        (tmp_path / "spec" / "model" / f"ss_cold_sample_{sample}").mkdir(parents=True)
+        (tmp_path / "spec" / "model" / f"ss_cold_sample_{sample}" / "model.log").write_text(f"{sample}\n")
+    assert plots.run_log(tmp_path, "model", "ss_cold_sample_10", "model.log").read_text() == "10\n"
+    assert plots.run_log(tmp_path, "model", "ss_cold_sample_1", "model.log").read_text() == "1\n"
 
 
 def test_figure_of_merit_of_a_quantization_limited_converter():
