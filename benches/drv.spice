@@ -98,6 +98,8 @@ echo "msb_step_mv = $&msb_step_mv"
 echo "settle_err_lsb = $&settle_err"
 
 * time for the top plate to come within 1/4 lsb of its end value, from the dl7 edge
+* A top plate that crosses the band last before the edge, or never, has not moved with the trial,
+* and reads the whole trial.
 let upper = v_end + lsb_top/4
 let lower = v_end - lsb_top/4
 let t_upper = 0
@@ -105,9 +107,9 @@ let t_lower = 0
 meas tran t_upper when v(top)=$&upper cross=last
 meas tran t_lower when v(top)=$&lower cross=last
 let settle = (max(t_upper, t_lower) - tdl)*1e9
-if t_upper = 0 & t_lower = 0
-  echo "no crossing of the band on the top plate"
-  let settle = -1
+if (t_upper = 0 & t_lower = 0) | settle < 0
+  echo "no crossing of the band on the top plate after the dl7 edge"
+  let settle = tnext*1e9
 end
 echo "settle_ns = $&settle"
 quit

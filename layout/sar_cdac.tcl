@@ -51,48 +51,9 @@ set sar_cdac_bands {
 
 set sar_cdac_ports [list top b7 b6 b5 b4 b3 b2 b1 b0 bd vin {*}$strip_channel_nets avdd avss]
 
-proc sar_cdac_snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc sar_cdac_rect {layer x1 y1 x2 y2} {
-    box values [sar_cdac_snap $x1] [sar_cdac_snap $y1] [sar_cdac_snap $x2] [sar_cdac_snap $y2]
-    paint $layer
-}
-
-proc sar_cdac_centred {layer x y half_x half_y} {
-    sar_cdac_rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
-}
-
-# contacts at Magic's drawn size, metal grown on the side Magic asks for
-proc sar_cdac_via1 {x y} {
-    sar_cdac_centred metal1 $x $y 0.13 0.16
-    sar_cdac_centred metal2 $x $y 0.16 0.13
-    sar_cdac_centred via1 $x $y 0.13 0.13
-}
-
-proc sar_cdac_via2 {x y} {
-    sar_cdac_centred metal2 $x $y 0.14 0.185
-    sar_cdac_centred metal3 $x $y 0.165 0.165
-    sar_cdac_centred via2 $x $y 0.14 0.14
-}
-
-proc sar_cdac_via3 {x y} {
-    sar_cdac_centred metal3 $x $y 0.19 0.16
-    sar_cdac_centred metal4 $x $y 0.165 0.165
-    sar_cdac_centred via3 $x $y 0.16 0.16
-}
-
-proc sar_cdac_via4 {x y} {
-    sar_cdac_centred metal5 $x $y 0.71 0.71
-    sar_cdac_centred via4 $x $y 0.59 0.59
-}
-
 proc sar_cdac_pin {name layer x1 y1 x2 y2} {
     global sar_cdac_ports
-    box values [sar_cdac_snap $x1] [sar_cdac_snap $y1] [sar_cdac_snap $x2] [sar_cdac_snap $y2]
-    label $name c $layer
-    port make [expr {[lsearch -exact $sar_cdac_ports $name] + 1}]
+    strip_pin $sar_cdac_ports $name $layer $x1 $y1 $x2 $y2
 }
 
 # one capm unit with its contact, lower left corner at x y
@@ -100,8 +61,8 @@ proc sar_cdac_unit {x y} {
     global sar_cdac_array
     set unit $sar_cdac_array(unit)
     set contact $sar_cdac_array(contact)
-    sar_cdac_rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
-    sar_cdac_rect mimcc [expr {$x + $contact}] [expr {$y + $contact}] \
+    strip_rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
+    strip_rect mimcc [expr {$x + $contact}] [expr {$y + $contact}] \
         [expr {$x + $unit - $contact}] [expr {$y + $unit - $contact}]
 }
 
@@ -121,11 +82,11 @@ proc sar_cdac_dummy {x y column} {
         set via_x [expr {$x + $unit + 0.42}]
         set contact_x [expr {$x + $unit - $contact - 0.16}]
     }
-    sar_cdac_rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
-    sar_cdac_centred mimcc $contact_x $middle 0.16 0.16
-    sar_cdac_rect metal4 [expr {min($contact_x, $via_x) - 0.165}] [expr {$middle - 0.165}] \
+    strip_rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
+    strip_centred mimcc $contact_x $middle 0.16 0.16
+    strip_rect metal4 [expr {min($contact_x, $via_x) - 0.165}] [expr {$middle - 0.165}] \
         [expr {max($contact_x, $via_x) + 0.165}] [expr {$middle + 0.165}]
-    sar_cdac_via3 $via_x $middle
+    strip_via via3 $via_x $middle
 }
 
 proc sar_cdac_draw {} {
@@ -181,7 +142,7 @@ proc sar_cdac_draw {} {
         } else {
             set plate_x1 $sar_cdac_array(plate_x1)
         }
-        sar_cdac_rect metal3 $plate_x1 $plate_y1 $sar_cdac_array(plate_x2) $plate_y2
+        strip_rect metal3 $plate_x1 $plate_y1 $sar_cdac_array(plate_x2) $plate_y2
     }
 
     # units, dummies tied to their own plate
@@ -224,21 +185,21 @@ proc sar_cdac_draw {} {
                     set y2 $next
                 }
             }
-            sar_cdac_rect metal4 [expr {$middle - $half}] [expr {$y + $contact}] [expr {$middle + $half}] $y2
+            strip_rect metal4 [expr {$middle - $half}] [expr {$y + $contact}] [expr {$middle + $half}] $y2
             if {$y2 < $next} {
-                sar_cdac_rect metal4 [expr {$middle - $neck}] $y2 [expr {$middle + $neck}] $next
+                strip_rect metal4 [expr {$middle - $neck}] $y2 [expr {$middle + $neck}] $next
             }
         }
-        sar_cdac_via4 $middle $via4_y
+        strip_via via4 $middle $via4_y
         lappend strap_x $middle
     }
 
     # straps joined on met5 over the top dummy row, vp up from the middle on met4
     lassign $strip_vp vp_layer vp_x vp_width
-    sar_cdac_via4 $vp_x $vp_y
-    sar_cdac_rect metal5 [expr {[lindex $strap_x 0] - 0.71}] [expr {$via4_y - 0.71}] \
+    strip_via via4 $vp_x $vp_y
+    strip_rect metal5 [expr {[lindex $strap_x 0] - 0.71}] [expr {$via4_y - 0.71}] \
         [expr {[lindex $strap_x end] + 0.71}] [expr {$vp_y + 0.71}]
-    sar_cdac_rect $vp_layer [expr {$vp_x - $vp_width / 2.0}] [expr {$vp_y - 0.59}] \
+    strip_rect $vp_layer [expr {$vp_x - $vp_width / 2.0}] [expr {$vp_y - 0.59}] \
         [expr {$vp_x + $vp_width / 2.0}] $height
     sar_cdac_pin top $vp_layer [expr {$vp_x - $vp_width / 2.0}] [expr {$height - 0.5}] \
         [expr {$vp_x + $vp_width / 2.0}] $height
@@ -260,7 +221,7 @@ proc sar_cdac_draw {} {
             }
         }
         foreach y $vias {
-            sar_cdac_via2 $x $y
+            strip_via via2 $x $y
             if {![info exists bus_top($net)] || $y > $bus_top($net)} {
                 set bus_top($net) $y
             }
@@ -268,7 +229,7 @@ proc sar_cdac_draw {} {
     }
     foreach net {b7 b6 b5 b4 b3 b2 b1 b0 bd} {
         set x [strip_track_x $strip_plate_tracks $net]
-        sar_cdac_rect metal2 [expr {$x - $plate_half}] 0 [expr {$x + $plate_half}] [expr {$bus_top($net) + 0.185}]
+        strip_rect metal2 [expr {$x - $plate_half}] 0 [expr {$x + $plate_half}] [expr {$bus_top($net) + 0.185}]
         sar_cdac_pin $net metal2 [expr {$x - $plate_half}] 0 [expr {$x + $plate_half}] 0.5
     }
 
@@ -276,15 +237,15 @@ proc sar_cdac_draw {} {
     set vin_x [strip_track_x $strip_plate_tracks vin]
     set low 1.0
     set high [expr {$height - 1.0}]
-    sar_cdac_rect metal2 [expr {$vin_x - $plate_half}] 0 [expr {$vin_x + $plate_half}] $low
-    sar_cdac_rect metal2 [expr {$vin_x - $plate_half}] $high [expr {$vin_x + $plate_half}] $height
-    sar_cdac_rect metal1 [expr {$vin_x - $plate_half}] $low [expr {$vin_x + $plate_half}] $high
-    sar_cdac_via1 $vin_x $low
-    sar_cdac_via1 $vin_x $high
+    strip_rect metal2 [expr {$vin_x - $plate_half}] 0 [expr {$vin_x + $plate_half}] $low
+    strip_rect metal2 [expr {$vin_x - $plate_half}] $high [expr {$vin_x + $plate_half}] $height
+    strip_rect metal1 [expr {$vin_x - $plate_half}] $low [expr {$vin_x + $plate_half}] $high
+    strip_via via1 $vin_x $low
+    strip_via via1 $vin_x $high
     sar_cdac_pin vin metal2 [expr {$vin_x - $plate_half}] 0 [expr {$vin_x + $plate_half}] 0.5
     set channel_half [expr {$strip_channel_width / 2.0}]
     foreach {net x} $strip_channel_tracks {
-        sar_cdac_rect metal1 [expr {$x - $channel_half}] 0 [expr {$x + $channel_half}] $height
+        strip_rect metal1 [expr {$x - $channel_half}] 0 [expr {$x + $channel_half}] $height
         sar_cdac_pin $net metal1 [expr {$x - $channel_half}] 0 [expr {$x + $channel_half}] 0.5
     }
 
@@ -295,39 +256,39 @@ proc sar_cdac_draw {} {
     for {set index 0} {$index < [llength $bands] - 1} {incr index} {
         set y1 [expr {[lindex $bands $index 4] - 0.2}]
         set y2 [expr {[lindex $bands [expr {$index + 1}] 3] + 0.2}]
-        sar_cdac_rect metal2 $shield_x1 $y1 [expr {$spine_x + 0.2}] $y2
+        strip_rect metal2 $shield_x1 $y1 [expr {$spine_x + 0.2}] $y2
     }
     # avss sheet on met2 over the whole channel under the array
     # azi and azs fall just before and at the sampling instant, and through the plates, which then
     # still follow vin, their edges reached the top plate's sampled charge (about 1.5 LSB).
     set channel_x1 [expr {[lindex $strip_channel_tracks 1] - $channel_half - 0.3}]
-    sar_cdac_rect metal2 $channel_x1 [lindex $bands 0 3] [expr {$spine_x + 0.2}] [lindex $bands end 4]
+    strip_rect metal2 $channel_x1 [lindex $bands 0 3] [expr {$spine_x + 0.2}] [lindex $bands end 4]
 
     set bottom_y [expr {[lindex $rows 0 1] + $unit / 2.0}]
     set top_y [expr {$dummy_y + $unit / 2.0}]
-    sar_cdac_rect metal2 [expr {$spine_x - 0.15}] $bottom_y [expr {$spine_x + 0.2}] $top_y
-    sar_cdac_via2 $spine_x $bottom_y
-    sar_cdac_via2 $spine_x $top_y
+    strip_rect metal2 [expr {$spine_x - 0.15}] $bottom_y [expr {$spine_x + 0.2}] $top_y
+    strip_via via2 $spine_x $bottom_y
+    strip_via via2 $spine_x $top_y
 
     # dummy rows to the avss rail on the left, with a substrate tap
     foreach y [list $bottom_y $top_y] {
         set x [expr {$strip(keep_out) + 0.18}]
         set pad_y [expr {$y - 1.4}]
-        sar_cdac_via2 $x $y
-        sar_cdac_via1 $x [expr {$y - 0.5}]
-        sar_cdac_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.63}] [expr {$x + 0.16}] [expr {$y + 0.185}]
-        sar_cdac_rect metal1 0 $pad_y 2.5 [expr {$pad_y + 1.2}]
-        sar_cdac_rect psubdiff 1.5 [expr {$pad_y + 0.1}] 2.4 [expr {$pad_y + 0.55}]
-        sar_cdac_rect psubdiffcont 1.6 [expr {$pad_y + 0.24}] 2.3 [expr {$pad_y + 0.41}]
-        sar_cdac_rect locali 1.6 [expr {$pad_y + 0.15}] 2.3 [expr {$pad_y + 1.0}]
-        sar_cdac_rect mcon 1.9 [expr {$pad_y + 0.7}] 2.3 [expr {$pad_y + 0.87}]
+        strip_via via2 $x $y
+        strip_via via1 $x [expr {$y - 0.5}]
+        strip_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.63}] [expr {$x + 0.16}] [expr {$y + 0.185}]
+        strip_rect metal1 0 $pad_y 2.5 [expr {$pad_y + 1.2}]
+        strip_rect psubdiff 1.5 [expr {$pad_y + 0.1}] 2.4 [expr {$pad_y + 0.55}]
+        strip_rect psubdiffcont 1.6 [expr {$pad_y + 0.24}] 2.3 [expr {$pad_y + 0.41}]
+        strip_rect locali 1.6 [expr {$pad_y + 0.15}] 2.3 [expr {$pad_y + 1.0}]
+        strip_rect mcon 1.9 [expr {$pad_y + 0.7}] 2.3 [expr {$pad_y + 0.87}]
     }
 
     # rails at both edges
     set rail $strip(rail)
     foreach {net layer} $strip_rails {
         foreach x1 [list 0 [expr {$width - $rail}]] {
-            sar_cdac_rect $layer $x1 0 [expr {$x1 + $rail}] $height
+            strip_rect $layer $x1 0 [expr {$x1 + $rail}] $height
             sar_cdac_pin $net $layer $x1 0 [expr {$x1 + $rail}] $height
         }
     }

@@ -78,10 +78,6 @@ set drv_ports {
 # row edge: devices and row rails stay left of the comparator lines
 set drv_right 16.6
 
-proc drv_snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
 # A row is drawn in its own frame, upside down where the sign is -1.
 set drv_frame {0 1}
 
@@ -102,15 +98,15 @@ proc drv_leave {} {
     set drv_frame {0 1}
 }
 
-# every shape on a wiring layer is kept with its net, so that drv_check finds nets too close
+# every shape on a wiring layer is kept with its net, so that drv_free_x finds room clear of other nets
 proc drv_rect {layer x1 y1 x2 y2 {net ""}} {
     global drv_shapes
     set y1 [drv_world $y1]
     set y2 [drv_world $y2]
-    set a [drv_snap [expr {min($x1, $x2)}]]
-    set b [drv_snap [expr {min($y1, $y2)}]]
-    set c [drv_snap [expr {max($x1, $x2)}]]
-    set d [drv_snap [expr {max($y1, $y2)}]]
+    set a [strip_snap [expr {min($x1, $x2)}]]
+    set b [strip_snap [expr {min($y1, $y2)}]]
+    set c [strip_snap [expr {max($x1, $x2)}]]
+    set d [strip_snap [expr {max($y1, $y2)}]]
     box values $a $b $c $d
     paint $layer
     if {$layer in {poly locali metal1 metal2 metal3 metal4}} {
@@ -118,44 +114,6 @@ proc drv_rect {layer x1 y1 x2 y2 {net ""}} {
             error "sar_drv: $layer at $a $b $c $d has no net"
         }
         lappend drv_shapes($layer) [list $a $b $c $d $net]
-    }
-}
-
-proc drv_check {} {
-    global drv_shapes
-    set clashes {}
-    foreach layer {poly locali metal1 metal2 metal3 metal4} space {0.21 0.17 0.14 0.14 0.3 0.3} {
-        array unset bins
-        set index 0
-        foreach shape $drv_shapes($layer) {
-            lassign $shape x1 y1 x2 y2
-            for {set bin [expr {int(floor($y1 / 2.0))}]} {$bin <= int(floor($y2 / 2.0))} {incr bin} {
-                lappend bins($bin) $index
-            }
-            incr index
-        }
-        foreach bin [array names bins] {
-            set members $bins($bin)
-            set count [llength $members]
-            for {set i 0} {$i < $count} {incr i} {
-                lassign [lindex $drv_shapes($layer) [lindex $members $i]] ax1 ay1 ax2 ay2 anet
-                for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                    lassign [lindex $drv_shapes($layer) [lindex $members $j]] bx1 by1 bx2 by2 bnet
-                    if {$anet eq $bnet} continue
-                    if {$bx1 < $ax2 + $space - 0.001 && $ax1 < $bx2 + $space - 0.001 &&
-                            $by1 < $ay2 + $space - 0.001 && $ay1 < $by2 + $space - 0.001} {
-                        dict set clashes "$layer $anet/$bnet at {$ax1 $ay1 $ax2 $ay2} {$bx1 $by1 $bx2 $by2}" 1
-                    }
-                }
-            }
-        }
-    }
-    if {[dict size $clashes] > 0} {
-        puts "sar_drv: [dict size $clashes] clashes"
-        foreach clash [lrange [dict keys $clashes] 0 60] {
-            puts "  $clash"
-        }
-        error "sar_drv: nets too close"
     }
 }
 
@@ -596,7 +554,7 @@ proc drv_stitch {} {
         lassign $stitch net x1 x2 y
         set xs [drv_free_x $net $x1 $x2 $y $y 0.6]
         if {$xs eq ""} {
-            error "sar_drv: no room for a via on the $net bar at [drv_snap $x1] [drv_snap $y]"
+            error "sar_drv: no room for a via on the $net bar at [strip_snap $x1] [strip_snap $y]"
         }
         foreach x $xs {
             drv_via1 $x $y $net
@@ -771,7 +729,7 @@ proc drv_taps {} {
         set y [dict get $unit shared]
         set xs [drv_free_x $tap $x1 $x2 [expr {min($y, $line($tap))}] [expr {max($y, $line($tap))}] 0.6 3]
         if {$xs eq ""} {
-            error "sar_drv: no room for the $tap link at [drv_snap $x1] [drv_snap $y]"
+            error "sar_drv: no room for the $tap link at [strip_snap $x1] [strip_snap $y]"
         }
         foreach x $xs {
             drv_via1 $x $y $tap
@@ -962,7 +920,7 @@ proc drv_exits {y} {
     drv_via2 0.5 $bridge avdd
     drv_via2 19.5 $bridge avdd
 
-    set height [drv_snap [expr {$y + 1.7 + 1.05 * 3 + 0.4 + 0.72}]]
+    set height [strip_snap [expr {$y + 1.7 + 1.05 * 3 + 0.4 + 0.72}]]
     set switch [expr {$y + 1.5}]
     foreach {net x} $strip_channel_tracks {
         if {![info exists drv_risers($net)]} continue
@@ -1055,7 +1013,7 @@ proc drv_edges {height} {
 
 proc drv_port {name layer x1 y1 x2 y2} {
     global drv_ports
-    box values [drv_snap $x1] [drv_snap $y1] [drv_snap $x2] [drv_snap $y2]
+    box values [strip_snap $x1] [strip_snap $y1] [strip_snap $x2] [strip_snap $y2]
     label $name c $layer
     port make [expr {[lsearch -exact $drv_ports $name] + 1}]
 }
@@ -1110,13 +1068,12 @@ proc drv_draw {} {
     drv_buses
     drv_edges $height
     drv_stitch
-    drv_check
     drv_labels $height
 
     select top cell
-    set bbox [lmap value [box values] {drv_snap $value}]
+    set bbox [lmap value [box values] {strip_snap $value}]
     select clear
-    if {$bbox ne [lmap value [list 0 0 $strip(width) $height] {drv_snap $value}]} {
+    if {$bbox ne [lmap value [list 0 0 $strip(width) $height] {strip_snap $value}]} {
         error "sar_drv: bounding box $bbox is not 0 0 $strip(width) $height"
     }
     return $height

@@ -59,40 +59,28 @@ array set sar_sample_y {
     height     6.505
 }
 
-proc sar_sample_snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc sar_sample_rect {layer x1 y1 x2 y2} {
-    box values [sar_sample_snap $x1] [sar_sample_snap $y1] [sar_sample_snap $x2] [sar_sample_snap $y2]
-    paint $layer
-}
-
+# this leaf's own contact pads, laid along x where the strip's lie along y
 proc sar_sample_via1 {x y} {
-    sar_sample_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    sar_sample_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    strip_centred metal1 $x $y 0.16 0.13
+    strip_centred via1 $x $y 0.13 0.13
 }
 
 proc sar_sample_via2 {x y} {
-    sar_sample_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    sar_sample_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    sar_sample_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc sar_sample_mcon {x y} {
-    sar_sample_rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    strip_centred metal2 $x $y 0.185 0.14
+    strip_centred metal3 $x $y 0.165 0.165
+    strip_centred via2 $x $y 0.14 0.14
 }
 
 # channel line, on metal2 between its two hops
 proc sar_sample_channel {x width height low high} {
     set half [expr {$width / 2.0}]
-    sar_sample_rect metal1 [expr {$x - $half}] 0 [expr {$x + $half}] $low
-    sar_sample_rect metal1 [expr {$x - $half}] $high [expr {$x + $half}] $height
-    sar_sample_rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    strip_rect metal1 [expr {$x - $half}] 0 [expr {$x + $half}] $low
+    strip_rect metal1 [expr {$x - $half}] $high [expr {$x + $half}] $height
+    strip_rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
     foreach y [list $low $high] {
-        sar_sample_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        sar_sample_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        sar_sample_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        strip_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        strip_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        strip_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
 
@@ -100,17 +88,15 @@ proc sar_sample_channel {x width height low high} {
 proc sar_sample_tap {tap contact x1 x2 y1 y2 line_x2} {
     set contact_y1 [expr {$y1 + 0.04}]
     set contact_y2 [expr {$y2 - 0.04}]
-    sar_sample_rect $tap $x1 $y1 $x2 $y2
-    sar_sample_rect $contact [expr {$x1 + 0.12}] $contact_y1 [expr {$x2 - 0.12}] $contact_y2
-    sar_sample_rect locali [expr {$x1 + 0.04}] $contact_y1 [expr {$x2 - 0.04}] $contact_y2
-    sar_sample_rect mcon [expr {$x1 + 0.12}] $contact_y1 [expr {min($x2, $line_x2) - 0.12}] $contact_y2
+    strip_rect $tap $x1 $y1 $x2 $y2
+    strip_rect $contact [expr {$x1 + 0.12}] $contact_y1 [expr {$x2 - 0.12}] $contact_y2
+    strip_rect locali [expr {$x1 + 0.04}] $contact_y1 [expr {$x2 - 0.04}] $contact_y2
+    strip_rect mcon [expr {$x1 + 0.12}] $contact_y1 [expr {min($x2, $line_x2) - 0.12}] $contact_y2
 }
 
 proc sar_sample_pin {name layer x1 y1 x2 y2} {
     global sar_sample_ports
-    box values [sar_sample_snap $x1] [sar_sample_snap $y1] [sar_sample_snap $x2] [sar_sample_snap $y2]
-    label $name c $layer
-    port make [expr {[lsearch -exact $sar_sample_ports $name] + 1}]
+    strip_pin $sar_sample_ports $name $layer $x1 $y1 $x2 $y2
 }
 
 # generate one device with its gate contact on the given side and no metal on its diffusion,
@@ -136,8 +122,8 @@ proc sar_sample_generate {name model w gate_side} {
 
 proc sar_sample_place {generated name x y edge} {
     lassign $generated cell dx1 dy1 dx2 dy2
-    set origin_x [sar_sample_snap [expr {$x - ($dx1 + $dx2) / 2.0}]]
-    set origin_y [sar_sample_snap [expr {$y - ($edge eq "bottom" ? $dy1 : $dy2)}]]
+    set origin_x [strip_snap [expr {$x - ($dx1 + $dx2) / 2.0}]]
+    set origin_y [strip_snap [expr {$y - ($edge eq "bottom" ? $dy1 : $dy2)}]]
     box values 0 0 0 0
     getcell $cell child 0 0 parent $origin_x $origin_y
     identify $name
@@ -180,7 +166,7 @@ proc sar_sample_draw {} {
         foreach side {-1 1} {
             set inner [expr {$x + $side * 0.135}]
             set outer [expr {$x + $side * 0.405}]
-            sar_sample_rect locali [expr {min($inner, $outer)}] $jumper_low [expr {max($inner, $outer)}] $jumper_high
+            strip_rect locali [expr {min($inner, $outer)}] $jumper_low [expr {max($inner, $outer)}] $jumper_high
             set terminal [expr {($side > 0) == ($drain eq "right") ? $net : "vin"}]
             lappend contacts($terminal) [expr {$x + $side * 0.27}]
         }
@@ -203,9 +189,9 @@ proc sar_sample_draw {} {
                 }
             }
             lappend spans $net $x1 $x2
-            sar_sample_rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+            strip_rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
             foreach x $contacts($net) {
-                sar_sample_mcon $x $y
+                strip_via mcon $x $y
             }
             sar_sample_via1 $track $y
             set strap_y($net) $y
@@ -216,8 +202,8 @@ proc sar_sample_draw {} {
     # gate lines through the pads
     set first [expr {[lindex $sar_sample_columns 2] - 0.3}]
     set last [expr {[lindex $sar_sample_columns end-1] + 0.3}]
-    sar_sample_rect metal1 $first $sar_sample_y(sg_low) $last $sar_sample_y(sg_high)
-    sar_sample_rect metal1 $first $sar_sample_y(sg_b_low) $last $sar_sample_y(sg_b_high)
+    strip_rect metal1 $first $sar_sample_y(sg_low) $last $sar_sample_y(sg_high)
+    strip_rect metal1 $first $sar_sample_y(sg_b_low) $last $sar_sample_y(sg_b_high)
     set gate_y(sg) [expr {($sar_sample_y(sg_low) + $sar_sample_y(sg_high)) / 2.0}]
     set gate_y(sg_b) [expr {($sar_sample_y(sg_b_low) + $sar_sample_y(sg_b_high)) / 2.0}]
 
@@ -245,7 +231,7 @@ proc sar_sample_draw {} {
                 set pin_y2 $height
             }
         }
-        sar_sample_rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        strip_rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
         sar_sample_pin $net metal2 [expr {$x - $half}] $pin_y1 [expr {$x + $half}] $pin_y2
     }
 
@@ -260,32 +246,32 @@ proc sar_sample_draw {} {
     set channel_x [expr {[lindex $strip_channel_tracks 1] - 0.13 - 0.14}]
     set right [expr {$width - $keep}]
     sar_sample_tap psubdiff psubdiffcont $keep $right $sar_sample_y(ptap_low) $sar_sample_y(ptap_high) $right
-    sar_sample_rect metal1 0 $sar_sample_y(avss_low) $width $sar_sample_y(avss_high)
-    sar_sample_rect nwell $keep $sar_sample_y(well) $right [expr {$sar_sample_y(avdd_high) + 0.18}]
+    strip_rect metal1 0 $sar_sample_y(avss_low) $width $sar_sample_y(avss_high)
+    strip_rect nwell $keep $sar_sample_y(well) $right [expr {$sar_sample_y(avdd_high) + 0.18}]
     sar_sample_tap nsubdiff nsubdiffcont [expr {$keep + 0.18}] [expr {$right - 0.18}] \
         $sar_sample_y(avdd_low) $sar_sample_y(avdd_high) $channel_x
-    sar_sample_rect metal1 $keep $sar_sample_y(avdd_low) $channel_x $sar_sample_y(avdd_high)
+    strip_rect metal1 $keep $sar_sample_y(avdd_low) $channel_x $sar_sample_y(avdd_high)
 
     # rails, avdd joined across on metal3 and to its tap from the left rail
     foreach {net layer} $strip_rails {
-        sar_sample_rect $layer 0 0 $rail $height
-        sar_sample_rect $layer [expr {$width - $rail}] 0 $width $height
+        strip_rect $layer 0 0 $rail $height
+        strip_rect $layer [expr {$width - $rail}] 0 $width $height
         sar_sample_pin $net $layer 0 0 $rail $height
     }
     set avdd_y [expr {($sar_sample_y(avdd_low) + $sar_sample_y(avdd_high)) / 2.0}]
     set tap_x [expr {$keep + 0.2}]
-    sar_sample_rect metal2 [expr {$rail / 2.0}] [expr {$avdd_y - 0.13}] [expr {$tap_x + 0.16}] [expr {$avdd_y + 0.13}]
+    strip_rect metal2 [expr {$rail / 2.0}] [expr {$avdd_y - 0.13}] [expr {$tap_x + 0.16}] [expr {$avdd_y + 0.13}]
     sar_sample_via1 $tap_x $avdd_y
     set across_y [expr {($sar_sample_y(nfet) + $sar_sample_y(pfet)) / 2.0}]
     sar_sample_via2 [expr {$rail / 2.0}] $across_y
     sar_sample_via2 [expr {$width - $rail / 2.0}] $across_y
-    sar_sample_rect metal3 [expr {$rail / 2.0 - 0.165}] [expr {$across_y - 0.165}] \
+    strip_rect metal3 [expr {$rail / 2.0 - 0.165}] [expr {$across_y - 0.165}] \
         [expr {$width - $rail / 2.0 + 0.165}] [expr {$across_y + 0.165}]
 
     select top cell
-    set bbox [lmap value [box values] {sar_sample_snap $value}]
+    set bbox [lmap value [box values] {strip_snap $value}]
     select clear
-    if {$bbox ne [lmap value [list 0 0 $width $height] {sar_sample_snap $value}]} {
+    if {$bbox ne [lmap value [list 0 0 $width $height] {strip_snap $value}]} {
         error "sar_sample: bounding box $bbox is not 0 0 $width $height"
     }
 }

@@ -43,3 +43,38 @@ set strip_global_nets {vr0 vr1 vr2 vr3 vr4}
 proc strip_track_x {tracks name} {
     return [dict get $tracks $name]
 }
+
+# Drawing on the kit's 5 nm grid, shared by the leaves' scripts.
+proc strip_snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc strip_rect {layer x1 y1 x2 y2} {
+    box values [strip_snap $x1] [strip_snap $y1] [strip_snap $x2] [strip_snap $y2]
+    paint $layer
+}
+
+proc strip_centred {layer x y half_x half_y} {
+    strip_rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Contacts at Magic's drawn size as half widths, the metal grown on the side Magic asks for.
+proc strip_via {kind x y} {
+    set shapes [dict get {
+        mcon {mcon 0.085 0.085}
+        via1 {metal1 0.13 0.16  metal2 0.16 0.13  via1 0.13 0.13}
+        via2 {metal2 0.14 0.185  metal3 0.165 0.165  via2 0.14 0.14}
+        via3 {metal3 0.19 0.16  metal4 0.165 0.165  via3 0.16 0.16}
+        via4 {metal5 0.71 0.71  via4 0.59 0.59}
+    } $kind]
+    foreach {layer half_x half_y} $shapes {
+        strip_centred $layer $x $y $half_x $half_y
+    }
+}
+
+# A port label, numbered by the name's place in the cell's port list.
+proc strip_pin {ports name layer x1 y1 x2 y2} {
+    box values [strip_snap $x1] [strip_snap $y1] [strip_snap $x2] [strip_snap $y2]
+    label $name c $layer
+    port make [expr {[lsearch -exact $ports $name] + 1}]
+}

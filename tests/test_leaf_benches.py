@@ -194,9 +194,12 @@ def test_drv_step_shows_a_wrong_tap(tmp_path, low_tap, ratio):
     assert figures["msb_step_mv"] == pytest.approx(ratio * -250 * msb / (msb + rest), rel=0.01)
 
 
-def test_drv_without_a_step_gives_no_figure(tmp_path):
+def test_drv_without_a_step_reads_the_whole_trial(tmp_path):
+    # a plate that does not move must not pass the settling row with a sentinel
     result, figures = run_deck(tmp_path, "drv", drv_standin(2000, moving=False))
-    assert figures.get("settle_ns", -1) < 0
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["settle_ns"] == pytest.approx(58.0)
+    assert abs(figures["msb_step_mv"]) < 1
 
 
 def test_drv_fails_without_the_block(tmp_path):
