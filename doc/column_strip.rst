@@ -79,7 +79,7 @@ Leaves
      -
 
 The areas are the ``area_um2`` figures of ``signoff run signoff/sar_leaves.toml`` in the CI run at
-7cf6e88 named in the README, and each height is its area over the strip's 20 um.
+29edb7a named in the README, and each height is its area over the strip's 20 um.
 
 Bank
 ----
@@ -218,7 +218,7 @@ LVS and extraction of the three leaves and one row on each block alone at tt, ss
 
 The sampling bench places the drivers with their reference gates open as the plates' load, and
 steps the PGA from 1.42 V to each signal level. All figures are from the extracted leaves, without
-mismatch, in the CI run at 7cf6e88 named in the README. They ran at tt, ss_cold and ff_hot only,
+mismatch, in the CI run at 29edb7a named in the README. They ran at tt, ss_cold and ff_hot only,
 not at the crossing corners. The largest coupling to vp comes from dout (0.034 fF), then vin (0.024 fF). The bank's layout fault
 (one unit of b6 drawn without its top-plate contact) is caught by LVS of the bank.
 

@@ -250,7 +250,7 @@ Each line of the table is one view. The extracted line is the column with the ca
 extractions of the drawn core, bank, sampling switches and drivers, and sar_ctrl's cosimulation. The
 leaf line is one drawn leaf alone, extracted, on its own bench. The model line is the real-number
 model with parameters from the same extractions. Every figure is from ``.ci/run`` in a fresh clone at
-commit 7cf6e88 (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in the
+commit 29edb7a (signoff 1.6c) on the 45-cycle row. The noise figures are estimates from .noise in the
 comparing and auto-zero states plus kT/C, not transient noise runs. The idd row is held at tt only,
 and the ss_cold and ff_hot figures are printed by the same ramp. The leaf rows are the project's own.
 

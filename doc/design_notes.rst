@@ -263,6 +263,11 @@ leaves of the 20 um strip and their extractions put into the column's benches.
   spec/noise/tt_temp_85. The plots script took the first folder whose name began with the corner.
   It now names the run folder exactly, the 85 C one for the noise, and its test puts both folders
   side by side.
+- The drivers' bench printed -1 when the top plate never crossed its settling band, and its test
+  expected a negative figure. With a plate that did not move, the band is as narrow as the step, and
+  the last crossing fell before the edge, so the row read -198 ns and met its 15 ns limit. A plate
+  whose last crossing lies before the edge, or that never crosses, now reads the whole trial, 58 ns.
+  drv_step would also have failed such a plate, but the settling row must not pass on its own.
 
 Model offset against the transistors
 ------------------------------------

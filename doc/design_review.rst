@@ -340,7 +340,7 @@ stands in ``signoff/pending``.
      - Partly built. The bank, the sampling switches and the drivers are drawn as leaves of the
        strip, and every line that crosses one is a port of it (vin, the 16 branch gate lines, azi,
        azs, latch, dout and the rails), so their LVS matches and the bank's ``bank_coupling`` row
-       reads the largest coupling to vp from the extraction (0.034 fF in the CI run at 7cf6e88).
+       reads the largest coupling to vp from the extraction (0.034 fF in the CI run at 29edb7a).
        The bank's layout fault, one unit without its top-plate contact, is caught by LVS of the
        bank. The models configuration
        simulates the three leaves' extractions. The flat extraction of the whole column and its
@@ -371,7 +371,7 @@ stands in ``signoff/pending``.
        ``xtrtol``, with KLU and bypass, a 5 ns step cap and digital clock sources. With the core
        alone extracted the ramp's transient took 117 to 126 s a corner and ``.ci/run`` 10 minutes on
        8 cores at b6ebb63. With the leaves extracted too it took 196 to 217 s a corner and
-       ``.ci/run`` 13 minutes at 7cf6e88.
+       ``.ci/run`` 13 minutes at 7cf6e88, and 235 to 272 s and 15 minutes at 29edb7a.
    * - R41
      - A 45-cycle row with S of 6 cycles opens azi 140 ns after the PGA's step and leaves 0.53 LSB of
        sampling error.
@@ -390,7 +390,7 @@ stands in ``signoff/pending``.
      - minor
      - The switch lines must leave within 2 ns (output delay 18 ns), and comp_decision moves each
        plate 3 ns after its edge. The real drivers and bank settle to 1/4 LSB in 7 to 8 ns.
-     - ``flow_setup`` (0.250 ns at ss_100C_1v60 in the CI run at 7cf6e88), and comp_decision at every
+     - ``flow_setup`` (0.250 ns at ss_100C_1v60 in the CI run at 29edb7a), and comp_decision at every
        corner and crossing (margin 1.71 to 3.48 mV).
    * - R43
      - rst_n's input delay puts its release at the falling edge, where the new register latch_fall
@@ -398,7 +398,7 @@ stands in ``signoff/pending``.
        the cell's negative recovery time. The register's input is low after reset.
      - minor
      - The SDC leaves the recovery of latch_fall from rst_n untimed, with the reason.
-     - ``flow_setup`` and ``flow_hold`` (0.250 and 0.248 ns in the CI run at 7cf6e88).
+     - ``flow_setup`` and ``flow_hold`` (0.250 and 0.248 ns in the CI run at 29edb7a).
    * - R44
      - The ramp's faster settings were said to move vn by under 20 uV. Against the old settings at
        tt, vn moved by 26 to 56 uV and vp - vn at the latch edges by up to 72 uV, more than row 2's
@@ -423,8 +423,8 @@ stands in ``signoff/pending``.
        missing.
      - ``tests/test_cosim.py`` builds the library under a folder named Projects/DauBranch and reads
        which shim the compiler took, and gives ``make rtl`` a library without the symbol. Both tests
-       failed on the earlier Makefile. ``.ci/run`` and ``bash .ci/setup && make`` passed at 7cf6e88,
-       each in a fresh clone whose path holds capitals.
+       failed on the earlier Makefile. ``.ci/run`` and ``bash .ci/setup && make`` passed at 7cf6e88
+       and 29edb7a, each in a fresh clone whose path holds capitals.
    * - R47
      - The sampling bench took the largest settling time over the plates that crossed its band. A
        plate that never crossed printed -1, which the largest swallowed, so with every sampling gate
@@ -450,16 +450,19 @@ stands in ``signoff/pending``.
        wrong way or to the wrong tap settled just as fast and passed.
      - minor
      - The new row ``drv_step`` holds the top plate's step between -135 and -110 mV (about -123 mV
-       expected).
+       expected). A later reading found that a top plate that did not move printed a settling time
+       before the edge (-198 ns), which met the 15 ns limit. A plate whose last crossing of the band
+       lies before the edge, or that never crosses it, now reads the whole trial (58 ns).
      - ``tests/test_leaf_benches.py`` runs stand-ins whose plate moves to vr4 or vr1 and reads the
-       step's sign and size.
+       step's sign and size, and a stand-in whose plate does not move, which reads 58 ns. That test
+       failed on the earlier deck.
    * - R50
      - ``bank_weights`` gave a quarter of the model's 0.3 LSB DNL budget as its reason but allowed 0.25
        LSB, which would pass a b7 off by a quarter unit and a 0.5 LSB step at code 127 of every coarse
        segment.
      - minor
      - The limit is 0.075 LSB, as its reason says.
-     - ``bank_weights`` at the three corners (0.0105 LSB at most in the CI run at 7cf6e88). The
+     - ``bank_weights`` at the three corners (0.0105 LSB at most in the CI run at 29edb7a). The
        bank-unit fault read 0.47 LSB on this row in a run by hand.
    * - R51
      - With the three leaves extracted a model sample takes about 77 s on one thread against the
@@ -467,8 +470,8 @@ stands in ``signoff/pending``.
        extraction alone holds about 2,960 capacitors.
      - minor
      - None in the circuit. The CI time is measured again, against its 30 minutes.
-     - ``.ci/run`` at 7cf6e88 took 13 minutes on 8 cores, and the ramp's transient 196 to 217 s a
-       corner.
+     - ``.ci/run`` took 13 minutes on 8 cores at 7cf6e88 and 15 minutes at 29edb7a, and the ramp's
+       transient 196 to 217 s and 235 to 272 s a corner.
    * - R52
      - With the leaves extracted the ramp's mean code offset read +1.8 LSB at tt and +3.3 LSB at
        ff_hot, past the +-2 LSB aim of R16, and model_agree read 1 LSB at tt and ff_hot, at its limit.
@@ -479,7 +482,7 @@ stands in ``signoff/pending``.
        and latch. Most of the rest follows the plates' capacitance to the supplies, whose mechanism
        was not found (design notes, Column strip leaves).
      - The ramp at the three corners: mean offset +0.55, -1.45 and +1.93 LSB, model_agree 0, 0 and
-       1 LSB at tt, ss_cold and ff_hot, in runs by hand and again in the CI run at 7cf6e88.
+       1 LSB at tt, ss_cold and ff_hot, in runs by hand and again in the CI runs at 7cf6e88 and 29edb7a.
    * - R53
      - latch and dout run side by side in the channel for the whole strip and couple about 33 fF
        (18.5 fF in the bank, 14.8 fF in the drivers), and the latch moves on the clock edge near which

@@ -58,16 +58,18 @@ same extractions. Every figure of the column is from the 45-cycle row (0.9 us).
 | Top plate settling after the MSB moves (drv_settle, the project's own) | 15 ns | leaf | 6.9 ns | 6.9 ns | 5.2 ns | 8.1 ns |
 | Top plate step when the MSB moves from vr3 to vr2 (drv_step, the project's own) | -135 to -110 mV | leaf | -122.6 mV | -123.0 mV | -122.1 mV | 12.0 mV |
 
-Every figure comes from `.ci/run` in a fresh clone of main at commit 7cf6e88 on 2026-12-23, at a path
+Every figure comes from `.ci/run` in a fresh clone of main at commit 29edb7a on 2026-12-23, at a path
 that holds capital letters, with an empty HOME and the shared documents beside it (signoff 1.6c).
-It took 13 minutes on 8 cores with the three configurations side by side. `bash .ci/setup && make`
-in another fresh clone at 7cf6e88 with an empty HOME, also at a path with capitals, exited 0 after 4
-minutes with the same codes at tt. `signoff run signoff/sar_core.toml`, `signoff run
+It took 15 minutes on 8 cores with the three configurations side by side. An earlier run at 7cf6e88,
+before the leaves' scripts took the strip's shared drawing procedures (the same shapes, compared
+layer by layer), gave every figure the same in 13 minutes. `bash .ci/setup && make` in another fresh
+clone with an empty HOME, also at a path with capitals, exited 0 with the same codes at tt, after 4
+minutes at 7cf6e88 and after 6 minutes at 29edb7a. `signoff run signoff/sar_core.toml`, `signoff run
 signoff/sar_leaves.toml` and `signoff run signoff/daubranch_sar.toml` each gave SIGNOFF PASS: 17 of
 17 rows of the column, the three faults and the lock; the core's DRC, LVS, branch_core and its layout
 fault; and the leaves' DRC, LVS (256, 18 and 334 devices), six rows and the bank's layout fault. The
-ramp's transient took 201 s at tt, 217 s at ss_cold and 196 s at ff_hot of one thread (ramp.log's
-analysis time). In every view the noise is an estimate from .noise in the comparing and auto-zero
+ramp's transient took 235 s at tt, 272 s at ss_cold and 265 s at ff_hot of one thread (ramp.log's
+analysis time; 201, 217 and 196 s in the run at 7cf6e88). In every view the noise is an estimate from .noise in the comparing and auto-zero
 states plus kT/C, not a transient noise run. signoff's own table labels the rows of the project's
 commands "met on the schematic", because it takes their figures as printed; those commands read the
 extracted netlists that signoff hands them. The schematic view with estimated wire loads was last run
@@ -152,7 +154,7 @@ bash .ci/setup && make test    # unit tests, then signoff run on signoff/sar_cor
 
 `.ci/run` runs the second command, which requires SIGNOFF PASS on the drawn core, on the drawn
 leaves and on the column. It runs the core's and the leaves' configurations one after the other on
-2 jobs beside the column's on the rest, and took 13 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
+2 jobs beside the column's on the rest, and took 15 minutes on 8 cores in the run named above. `signoff/pending` lists each row not yet
 met. The design review table is in `doc/design_review.rst`, and the failures met on the way are in
 `doc/design_notes.rst`. The datasheet is `doc/datasheet.rst`. Its plots are drawn by `make plots
 RESULTS=<signoff's output folder of the column>` from a finished run, never in CI, and need matplotlib. The script also prints the row energy, the ENOB and the figure of merit.
